@@ -1,0 +1,1 @@
+"""tessel-count cell library tools."""
