@@ -1,0 +1,88 @@
+# tessel-count: build the library views and sign them off
+SHELL := /bin/bash
+.ONESHELL:
+.DELETE_ON_ERROR:
+
+export PDK := ihp-sg13g2
+export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+PYTHON ?= python3
+KLAYOUT ?= klayout
+AUTORUN := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/pymacros/autorun.lym
+JOBS ?= $(shell nproc)
+
+CELLS := dh_cntbit dh_hitlatch
+CORNERS := typ_1p20V_25C slow_1p08V_125C
+
+TEMPLATE := build/template/template.yaml
+SCHEMATICS := $(CELLS:%=build/schematic/%.spice)
+GDS := $(CELLS:%=build/gds/%.gds)
+LEFS := $(CELLS:%=build/lef/%.lef) build/lef/tessel_site.lef
+EXTRACTED := $(CELLS:%=build/extracted/%.spice)
+LIBS := $(CORNERS:%=build/lib/tessel_%.lib)
+
+.PHONY: all views template schematic gds lef extract lib pytest signoff test pending clean
+
+all: views signoff pending
+
+views: gds lef extract lib
+
+template: $(TEMPLATE)
+schematic: $(SCHEMATICS)
+gds: $(GDS)
+lef: $(LEFS)
+extract: $(EXTRACTED)
+lib: $(LIBS)
+
+$(TEMPLATE): tessel/template.py
+	$(PYTHON) -m tessel.template --out $@
+
+build/schematic/%.spice: cells/%/%.spice.in cells/%/%.yaml tessel/schematic.py
+	$(PYTHON) -m tessel.schematic cells/$* --out build/schematic
+
+build/gds/%.gds: cells/%/%.rb cells/%/%.yaml $(wildcard layout/*.rb) $(TEMPLATE)
+	mkdir -p build/gds
+	$(KLAYOUT) -b -rm $(AUTORUN) -r cells/$*/$*.rb -rd out=build/gds -rd template=$(TEMPLATE)
+	test -s $@
+
+build/lef/tessel_site.lef: $(TEMPLATE) tessel/lef.py
+	$(PYTHON) -m tessel.lef --site --template $(TEMPLATE) --out $@
+
+build/lef/%.lef: build/gds/%.gds cells/%/%.v tessel/lef.py
+	$(PYTHON) -m tessel.lef --gds $< --cell $* --verilog cells/$*/$*.v --out $@
+
+# signoff extract writes the netlist that the characteriser and signoff simulate
+build/extracted/%.spice: build/gds/%.gds build/schematic/%.spice
+	signoff extract signoff/tessel.toml $*
+	test -s $@
+
+build/lib/tessel_%.lib: $(EXTRACTED) $(wildcard tessel/characterise/*.py)
+	$(PYTHON) -m tessel.characterise --corner $* --netlist 'build/extracted/{cell}.spice' \
+	  --gds 'build/gds/{cell}.gds' --out build/lib --jobs $(JOBS) $(CELLS)
+
+# copy the rebuilt views over the committed ones (a developer's step; CI compares them)
+commit-views: lef lib
+	cp $(LEFS) lef/
+	cp $(LIBS) lib/
+
+pytest: schematic gds
+	$(PYTHON) -m pytest -q
+
+signoff: views
+	signoff run signoff/tessel.toml
+
+pending:
+	@echo "signoff/pending:"
+	@cat signoff/pending
+
+# every step runs, the pending list is printed last, and any failure fails the target
+test:
+	status=0
+	step() { local name=$$1; shift; local t0=$$(date +%s); "$$@" || status=1; echo "step $$name: $$(( $$(date +%s) - t0 )) s"; }
+	step views $(MAKE) --no-print-directory views
+	step pytest $(MAKE) --no-print-directory pytest
+	if [ $$status -eq 0 ]; then step signoff-tessel signoff run signoff/tessel.toml; fi
+	$(MAKE) --no-print-directory pending
+	exit $$status
+
+clean:
+	rm -rf build

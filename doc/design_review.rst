@@ -1,0 +1,156 @@
+Design review table
+===================
+
+The plan was reviewed once before any design work, and a second reading of the
+plan and the specification added four more cases. This table keeps every
+finding with the test, run or planned part that answers it. A row whose part is
+not built yet also stands in ``signoff/pending``, so CI prints it on every run.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 8 26 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - At ss, 1.08 V, 125 C, 25 uA/um and 300 mV the held latch of hlo_tff
+       loses its state after a 1 us clock stop for every WL/WR up to 0.9.
+     - serious
+     - Design point for a stage gain of at least 2 at the slow corner (about
+       10 uA/um, 350 mV), ratio chosen from the measured static boundary with
+       margin, every divider stage static.
+     - Not built yet. The hold rows of signoff/tessel.limits.toml bind
+       hlo_tff and are pending until the hlo_tff issue builds the cell and the
+       hold bench.
+   * - 2
+     - A held slave's Q is below the level standard, so the next hlo_tff in a
+       divide chain flips within 1.4 ns.
+     - serious
+     - Restoring output stage with its own tail, T feedback from the slave's
+       internal nodes.
+     - Not built yet. The locked divider row (two hlo_tff at 50 MHz) is
+       pending with hlo_tff.
+   * - 3
+     - The only routed block needed cells that may only be drawn after the
+       central cells pass.
+     - serious
+     - The pixel is built from the first row cells on, with kit cells in
+       place of the later cells, and grows with each row cell.
+     - Not built yet. The routed check of tessel is pending until the pixel
+       issue routes dh_cntbit and dh_hitlatch beside kit cells.
+   * - 4
+     - Inside a ripple counter about half the bits have CNT high when counting
+       stops, so each SHIFT change clocks bits through the clock mux.
+     - serious
+     - Rising-edge storage, CNT from Q of the bit below (a down counter), and a
+       zero-filling read-out, so SHIFT rises only while SCK is low and falls
+       only while SCK and every CNT are low.
+     - dh_cntbit is rising-edge with the clock mux inside (its Verilog model
+       keeps the mux and prints a warning when the rule is broken). The
+       read-out bench and the Q_N patch come with the pixel and are pending.
+   * - 5
+     - CI does not fit 60 minutes on two cores.
+     - serious
+     - Budget kept in core-minutes, measured with ``taskset -c 0,1`` whenever
+       a cell, bench or block is added, 50-minute target.
+     - Each closing note gives the two-core time of every step of ``make
+       test``, which prints the time of each step.
+   * - 6
+     - pdngen puts VDD on ground rails when the double-height site sorts
+       before CoreSite.
+     - moderate
+     - pdngen on the CoreSite rows only, and a block test of the routed DEF.
+     - Our site is named TesselDoubleSite, which sorts after CoreSite. The
+       rails test of the routed DEF comes with the pixel and is pending.
+   * - 7
+     - The headroom table left out the body effect, and at 300 mV the off
+       clock transistor carries 5.3 to 5.5% of the tail.
+     - moderate
+     - 350 mV level standard, and measured operating points of the extracted
+       hlo_tff.
+     - Not built yet, pending with hlo_tff.
+   * - 8
+     - The CML flip-flops wake from SLEEP in a state no model can state.
+     - moderate
+     - RST steers the latching current to state 0, with a matched dummy.
+     - Not built yet, pending with hlo_tff.
+   * - 9
+     - Signing both latches toward the stored bit fails a good flip-flop
+       stopped with the master transparent.
+     - moderate
+     - Each latch is signed toward the value it must hold in that phase.
+     - The locked hold row is worded so. The bench and its tests are pending
+       with hlo_tff.
+   * - 10
+     - The standby ratio closes only with a narrow header and a settled
+       reading.
+     - moderate
+     - The dh_pswitch issue compares header options on droop and ratio, and
+       the bench reads settled current.
+     - Not built yet, pending with dh_pswitch and the standby row.
+   * - 11
+     - A four-stage CML ring needs a stage gain above 1.41 to start, and the
+       review's stage had 1.39 at the slow corner.
+     - moderate
+     - cml_buf designed for a gain of at least 2, start-up checked at both
+       corners.
+     - Not built yet, pending with cml_buf.
+
+Second review
+-------------
+
+These four cases came from reading the plan and the specification, with no
+simulation. None of the parts they concern is built yet, so none could be run.
+Each holds for the plan as written, and each stands in ``signoff/pending``
+with the rule that the part must keep.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 30 30
+
+   * - #
+     - Failing case
+     - Rule for the part
+     - Status
+   * - 1
+     - Inside the pixel the switched rail is called VDD. Where the pixel is a
+       macro in pixel_array or the die, the flow joins every pin named VDD to
+       the parent's live VDD, so all 64 switched rails are fed around their
+       headers and the array still draws its full leakage in sleep. LVS is
+       clean and the one-pixel standby row still passes.
+     - The pixel's switched net gets a name of its own and no pin. The pixel's
+       VDDG pin joins the parent's VDD. The array's netlist is checked for any
+       switched rail that reaches a parent supply.
+     - Not built yet (pixel_array, tessel_die, dh_pswitch).
+   * - 2
+     - The flow buffers every block port with kit cells on the switched rail.
+       When a pixel sleeps, the buffer after SLEEP_O loses its supply, so the
+       next pixel in the chain sees SLEEP fall and wakes. SO and ISO suffer the
+       same way.
+     - No port buffering on SLEEP, SLEEP_O, ISO and SO, and these nets are
+       dont_touch. The routed netlist is checked so that inside the pixel only
+       cells on VDDG drive them.
+     - Not built yet (pixel with dh_pswitch and dh_iso).
+   * - 3
+     - dh_cntbit has no reset and loses its state when the header cuts the
+       rail. After a wake the bits come up at random (say 0x40), so three hits
+       read out as 195 instead of 3, while the Verilog model keeps its zeros
+       and every row passes.
+     - A complete zero-filling read-out follows every wake before counting
+       starts. The read-out bench adds a sleep and a wake from a non-zero
+       state, and the pixel's model makes its bits unknown after sleep.
+     - Not built yet (pixel, read-out bench, dh_pswitch).
+   * - 4
+     - With dh_cntbit_ld as bit 0, loading a 1 raises bit 0's Q, which is the
+       count clock of bit 1, so the carry ripples up and 0x00 becomes 0xFF.
+       Loading in shift mode only moves the edge to the fall of SHIFT.
+     - dh_cntbit_ld goes where its Q clocks no counter bit (bit 7 of the
+       pixel), and every bit above a load bit is a load bit too, with LD held
+       until SHIFT is low and the clocks have settled.
+     - Not built yet (dh_cntbit_ld).

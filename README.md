@@ -1,0 +1,46 @@
+# tessel-count
+
+tessel-count is a cell library and a shuttle test die on IHP SG13G2 for the read-out of a power-pulsed photon-counting pixel. A current-mode half (a MOS CML port of the HLO flip-flop) gives speed, and a CMOS half of double-height row cells gives low standby current. This release holds the double-height template and the first two row cells.
+
+| Cell | Function | Ports |
+|---|---|---|
+| dh_cntbit | ripple counter bit that becomes a shift-register bit in read-out, rising edge. Count mode (SHIFT low): clock CNT, D = !Q. Shift mode (SHIFT high): clock SCK, D = SI | CNT, SI, SCK, SHIFT, Q, VDD, VSS |
+| dh_hitlatch | a rising HIT edge sets P, which stays high until CLR. The pixel makes its count pulse by feeding CLR from P through a delay | HIT, CLR, P, VDD, VSS |
+
+Both cells are 7.56 um high on their own 0.48 um site, TesselDoubleSite, and sit in the kit's 3.78 um rows beside sg13g2_stdcell. Their rails are VSS at the bottom and the top and VDD in the middle, on Metal1, and each cell ties its own wells.
+
+dh_cntbit muxes its clock inside the cell, so a change of SHIFT is a clock edge whenever the newly selected clock is high. SHIFT may rise only while SCK is low, and may fall only while SCK is low after a complete zero-filling read-out, when every CNT is low.
+
+## Set-up and use
+
+On a fresh machine of the project's kind, from the repository's root:
+
+    make                 # builds every view, signs the library off, prints signoff/pending
+    bash .ci/run         # installs what the project uses and runs the tests (make test)
+
+`make test` builds every cell from source, extracts and characterises it, runs pytest and then `signoff run signoff/tessel.toml`, and ends by printing `signoff/pending`. `make commit-views` copies rebuilt LEF and Liberty over the committed views in lef/ and lib/, which signoff compares with the rebuilt ones.
+
+## Tools
+
+| Tool | Used for |
+|---|---|
+| signoff | the project's sign-off: DRC, abutment, LVS, extraction, LEF, originality, logic, Liberty and arcs checks, our spec rows and planted faults. Only a last line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is on the pending list |
+| KLayout 0.30 | the Ruby layout generators (`klayout -b` with the kit's PCell library) and the Python template measurement and LEF writer |
+| ngspice 45 | characterisation, with the kit's PSP models |
+| Python 3.11 | the tools in tessel/, with PyYAML, klayout and liberty-parser, and pytest |
+| Icarus Verilog | the Verilog models |
+| IHP SG13G2 0.3.0 | the kit, in `$PDK_ROOT/ihp-sg13g2` |
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| cells/CELL/ | the generator (CELL.rb), sizes (CELL.yaml), schematic template (CELL.spice.in) and Verilog model (CELL.v) |
+| layout/ | the Ruby template, device and routing helpers |
+| tessel/ | template measurement, schematic writer, LEF writer, characteriser, specify writer |
+| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| lef/, lib/ | committed LEF and Liberty views |
+| doc/ | the design review table and the template numbers |
+| tests/ | pytest tests, inputs we wrote (cases/), files from elsewhere (fixtures/) and planted faults (faults/) |
+
+Nothing under build/ is committed.
