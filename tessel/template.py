@@ -20,8 +20,8 @@ MAX_DISAGREEING_SHARE = 0.02
 RULE = ("the value at the left and right cell sides that most measurements share; a cell agrees when "
         "every one of its side measurements lies within tolerance_um of it, and at most "
         "max_disagreeing_share of the cells (rounded down) may disagree")
-SITE_RULE = ("the largest pitch that divides the boundary widths of most cells; a cell agrees when its "
-             "width lies within tolerance_um of a whole number of pitches")
+SITE_RULE = ("the narrowest boundary width that the widths of most cells are whole multiples of; a cell "
+             "agrees when its width lies within tolerance_um of a whole number of sites")
 
 KEYS = ("row_height", "site_width", "rail_width", "nwell_edge", "nwell_top",
         "psd_edge", "psd_top", "psd_tap", "tap_activ")
@@ -66,7 +66,7 @@ def halves(interval, y):
     return [2 * (y - interval[0]), 2 * (interval[1] - y)]
 
 
-def measure_cell(layout, cell, layers):
+def measure_cell(cell, layers):
     """Side measurements of one cell in dbu, a list per key (None where a shape is missing)."""
     boundary = db.Region(cell.begin_shapes_rec(layers[BOUNDARY])).merged()
     if boundary.is_empty():
@@ -115,16 +115,12 @@ def agree(cell_values, value, tolerance):
 
 
 def site_pitch(widths, tolerance, required):
+    """Narrowest cell width that the widths of the required number of cells are whole multiples of."""
     def fits(width, pitch):
         n = round(width / pitch)
         return n >= 1 and abs(width - n * pitch) <= tolerance
 
-    candidates = set()
-    for width in set(widths):
-        for d in range(1, math.isqrt(width) + 1):
-            if width % d == 0:
-                candidates.update((d, width // d))
-    for pitch in sorted(candidates, reverse=True):
+    for pitch in sorted(set(widths)):
         count = sum(fits(w, pitch) for w in widths)
         if count >= required:
             return pitch, count
@@ -151,12 +147,17 @@ def measure(gds, tolerance_um=TOLERANCE_UM, max_disagreeing_share=MAX_DISAGREEIN
         layers[key] = index
 
     cells = {}
+    unbounded = []
     for cell in sorted(layout.top_cells(), key=lambda c: c.name):
-        values = measure_cell(layout, cell, layers)
-        if values is not None:
+        values = measure_cell(cell, layers)
+        if values is None:
+            unbounded.append(cell.name)
+        else:
             cells[cell.name] = values
     if not cells:
         raise TemplateError("%s has no top cell with a %d/%d boundary" % (gds, *BOUNDARY))
+    if unbounded:
+        raise TemplateError("top cells of %s without a %d/%d boundary: %s" % (gds, *BOUNDARY, ", ".join(unbounded)))
 
     count = len(cells)
     allowed = math.floor(max_disagreeing_share * count)
