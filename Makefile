@@ -2,6 +2,7 @@
 SHELL := /bin/bash
 .ONESHELL:
 .DELETE_ON_ERROR:
+.SECONDEXPANSION:
 
 export PDK := ihp-sg13g2
 export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
@@ -36,10 +37,10 @@ lib: $(LIBS)
 $(TEMPLATE): tessel/template.py
 	$(PYTHON) -m tessel.template --out $@
 
-build/schematic/%.spice: cells/%/%.spice.in cells/%/%.yaml tessel/schematic.py
+build/schematic/%.spice: cells/$$*/$$*.spice.in cells/$$*/$$*.yaml tessel/schematic.py
 	$(PYTHON) -m tessel.schematic cells/$* --out build/schematic
 
-build/gds/%.gds: cells/%/%.rb cells/%/%.yaml $(wildcard layout/*.rb) $(TEMPLATE)
+build/gds/%.gds: cells/$$*/$$*.rb cells/$$*/$$*.yaml cells/$$*/$$*.spice.in $(wildcard layout/*.rb) $(TEMPLATE)
 	mkdir -p build/gds
 	$(KLAYOUT) -b -rm $(AUTORUN) -r cells/$*/$*.rb -rd out=build/gds -rd template=$(TEMPLATE)
 	test -s $@
@@ -47,7 +48,7 @@ build/gds/%.gds: cells/%/%.rb cells/%/%.yaml $(wildcard layout/*.rb) $(TEMPLATE)
 build/lef/tessel_site.lef: $(TEMPLATE) tessel/lef.py
 	$(PYTHON) -m tessel.lef --site --template $(TEMPLATE) --out $@
 
-build/lef/%.lef: build/gds/%.gds cells/%/%.v tessel/lef.py
+build/lef/%.lef: build/gds/%.gds cells/$$*/$$*.v tessel/lef.py
 	$(PYTHON) -m tessel.lef --gds $< --cell $* --verilog cells/$*/$*.v --out $@
 
 # signoff extract writes the netlist that the characteriser and signoff simulate
