@@ -56,14 +56,15 @@ build/extracted/%.spice: build/gds/%.gds build/schematic/%.spice
 	signoff extract signoff/tessel.toml $*
 	test -s $@
 
-build/lib/tessel_%.lib: $(EXTRACTED) $(wildcard tessel/characterise/*.py)
-	$(PYTHON) -m tessel.characterise --corner $* --netlist 'build/extracted/{cell}.spice' \
-	  --gds 'build/gds/{cell}.gds' --out build/lib --jobs $(JOBS) $(CELLS)
+$(LIBS) &: $(EXTRACTED) $(LEFS) $(wildcard tessel/characterise/*.py)
+	$(PYTHON) -m tessel.characterise --netlist 'build/extracted/{cell}.spice' --lef 'build/lef/{cell}.lef' \
+	  --gds 'build/gds/{cell}.gds' --out build/lib --work build/char --jobs $(JOBS)
 
 # copy the rebuilt views over the committed ones (a developer's step; CI compares them)
 commit-views: lef lib
 	cp $(LEFS) lef/
 	cp $(LIBS) lib/
+	$(PYTHON) -m tessel.specify
 
 pytest: schematic gds
 	$(PYTHON) -m pytest -q

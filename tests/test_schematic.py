@@ -28,7 +28,7 @@ def test_missing_sizes_file_fails(tmp_path):
 
 
 def test_real_cells_have_every_size(tmp_path):
-    for name, devices in (("dh_cntbit", 38), ("dh_hitlatch", 25)):
+    for name, devices in (("dh_cntbit", 42), ("dh_hitlatch", 25)):
         out = schematic.write("cells/" + name, tmp_path)
         lines = [line for line in out.read_text().splitlines() if line.startswith("X")]
         assert len(lines) == devices

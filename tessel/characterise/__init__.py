@@ -1,0 +1,1 @@
+"""Liberty characterisation of the tessel row cells with ngspice."""

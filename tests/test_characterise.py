@@ -1,0 +1,256 @@
+"""Short tests of the characteriser's parsing, measures, pickers and limits."""
+import os
+import shutil
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from tessel.characterise import measure, simulate
+from tessel.characterise.characterise import CharacterisationError, search
+from tessel.characterise.liberty import HeaderError, kit_header, read_header
+from tessel.characterise.measure import MeasureError
+from tessel.characterise.simulate import SimulationError
+from tessel.characterise.stimulus import Drive
+
+CASES = Path(__file__).parent / "cases"
+THRESHOLDS = {"input": 0.5, "output": 0.5, "slew_lower": 0.2, "slew_upper": 0.8, "slew_derate": 1.0}
+VECTORS = ["v(hit)", "v(p)", "i(vvdd)"]
+
+
+# ngspice output
+
+def test_waveform_reads():
+    wave = simulate.read_waveform(CASES / "waveform_good.txt", VECTORS)
+    assert wave["time"][-1] == pytest.approx(3e-9)
+    assert wave["v(p)"][2] == pytest.approx(0.6)
+
+
+def test_waveform_missing_fails(tmp_path):
+    with pytest.raises(SimulationError):
+        simulate.read_waveform(tmp_path / "case0.txt", VECTORS)
+
+
+def test_waveform_garbled_fails():
+    with pytest.raises(SimulationError):
+        simulate.read_waveform(CASES / "waveform_garbled.txt", VECTORS)
+
+
+def test_waveform_wrong_columns_fail():
+    with pytest.raises(SimulationError):
+        simulate.read_waveform(CASES / "waveform_good.txt", ["v(hit)", "v(q)", "i(vvdd)"])
+
+
+def test_log_with_error_fails():
+    with pytest.raises(SimulationError):
+        simulate.check_log("Error: unknown subckt: xdut\ntessel run complete\n")
+
+
+def test_log_cut_short_fails():
+    with pytest.raises(SimulationError):
+        simulate.check_log("Circuit: test\n")
+    simulate.check_log("Circuit: test\ntessel run complete\n")
+
+
+# threshold crossings
+
+def ramp(t0, t1, v0, v1, stop=4e-9, points=401):
+    time = np.linspace(0, stop, points)
+    return time, np.interp(time, [t0, t1], [v0, v1])
+
+
+def test_crossing_of_a_ramp():
+    # 0 to 1.2 V from 1 ns to 2 ns: 50% at 1.5 ns, 20% at 1.2 ns and 80% at 1.8 ns
+    time, wave = ramp(1e-9, 2e-9, 0.0, 1.2)
+    assert measure.crossing(time, wave, 0.6, True) == pytest.approx(1.5e-9, abs=1e-15)
+    middle, slew = measure.edge(time, wave, 1.2, True, 0.0, THRESHOLDS)
+    assert middle == pytest.approx(1.5e-9, abs=1e-15)
+    assert slew == pytest.approx(0.6e-9, abs=1e-15)
+
+
+def test_crossing_of_a_falling_ramp_and_the_wrong_edge():
+    time, wave = ramp(1e-9, 3e-9, 1.2, 0.0)
+    middle, slew = measure.edge(time, wave, 1.2, False, 0.0, THRESHOLDS)
+    assert middle == pytest.approx(2e-9, abs=1e-15)
+    assert slew == pytest.approx(1.2e-9, abs=1e-15)
+    with pytest.raises(MeasureError):
+        measure.crossing(time, wave, 0.6, True)
+
+
+def test_crossing_after_a_time():
+    time, wave = ramp(1e-9, 2e-9, 0.0, 1.2)
+    with pytest.raises(MeasureError):
+        measure.crossing(time, wave, 0.6, True, after=1.6e-9)
+
+
+def test_energy_of_a_square_current():
+    # 10 uA drawn from 1.2 V for 1 ns is 12 fJ; 1 uW of leakage over the 2 ns window takes 2 fJ off
+    time = np.linspace(0, 3e-9, 3001)
+    current = np.where((time >= 1e-9) & (time <= 2e-9), -10e-6, 0.0)
+    energy = measure.supply_energy(time, current, 1.2, 0.5e-9, 2.5e-9, 1e-6)
+    assert energy == pytest.approx(12e-15 - 2e-15, rel=2e-3)
+
+
+# pickers
+
+def test_slowest_picks_the_greatest_in_both_orders():
+    assert measure.slowest([0.21, 0.35]) == 0.35
+    assert measure.slowest([0.35, 0.21]) == 0.35
+
+
+def test_least_picks_the_least_in_both_orders():
+    assert measure.least([0.21, 0.35]) == 0.21
+    assert measure.least([0.35, 0.21]) == 0.21
+
+
+def test_slowest_side_in_both_orders():
+    from tessel.characterise.characterise import slowest_side
+
+    fast = [[{"key": "a", "delay_ns": 0.20}, {"key": "b", "energy_pj": 9.0}]]
+    slow = [[{"key": "a", "delay_ns": 0.25}]]
+    assert slowest_side([fast, slow], "a") == 1
+    assert slowest_side([slow, fast], "a") == 0
+
+
+def test_pickers_refuse_missing_figures():
+    with pytest.raises(MeasureError):
+        measure.slowest([])
+    with pytest.raises(MeasureError):
+        measure.slowest([0.2, None])
+    with pytest.raises(MeasureError):
+        measure.least([float("nan"), 0.2])
+
+
+# limits
+
+def test_settled_level_just_past_each_limit():
+    time = np.array([0.0, 1e-9])
+    assert measure.settled_level(time, np.array([0, 0.9 * 1.2 + 1e-6]), 1.2) == 1
+    assert measure.settled_level(time, np.array([0, 0.1 * 1.2 - 1e-6]), 1.2) == 0
+    with pytest.raises(MeasureError):
+        measure.settled_level(time, np.array([0, 0.9 * 1.2 - 1e-6]), 1.2)
+    with pytest.raises(MeasureError):
+        measure.settled_level(time, np.array([0, 0.1 * 1.2 + 1e-6]), 1.2)
+
+
+def test_search_finds_the_boundary():
+    assert search(lambda x: x >= 0.1234, -1.0, 1.0, 0.001) == pytest.approx(0.1234, abs=0.001)
+
+
+def test_search_refuses_a_range_that_does_not_bracket():
+    with pytest.raises(CharacterisationError):
+        search(lambda x: True, -1.0, 1.0)
+    with pytest.raises(CharacterisationError):
+        search(lambda x: False, -1.0, 1.0)
+
+
+def test_search_stops_after_a_bounded_count():
+    with pytest.raises(CharacterisationError):
+        search(lambda x: x >= 0.5, 0.0, 1.0, 0.0)
+
+
+def test_integral_window_outside_the_run_fails():
+    time = np.linspace(0, 1e-9, 11)
+    with pytest.raises(MeasureError):
+        measure.integral(time, np.ones(11), 0.5e-9, 1.0e-9 + 1e-12)
+
+
+# stimulus
+
+def test_ramp_time_follows_the_slew_thresholds():
+    d = Drive(1.2, THRESHOLDS, {"A": 0})
+    end = d.edge("A", 2.0, 0.3)
+    assert d.points["A"][1][0] == pytest.approx(1.75)
+    assert end == pytest.approx(2.25)
+
+
+def test_short_pulse_keeps_its_width_at_half_swing():
+    d = Drive(1.2, THRESHOLDS, {"A": 0})
+    d.pulse("A", 2.0, 0.2, 0.6)
+    (t0, v0), (t1, v1) = d.points["A"][1:3]
+    slope = (v1 - v0) / (t1 - t0)
+    assert t0 + 0.6 / slope == pytest.approx(2.0)
+    assert v1 == pytest.approx(0.6 + 0.1 * 1.2)
+
+
+def test_overlapping_edges_are_refused():
+    d = Drive(1.2, THRESHOLDS, {"A": 0})
+    d.edge("A", 2.0, 0.3)
+    with pytest.raises(ValueError):
+        d.edge("A", 2.1, 0.3)
+
+
+def test_runs_with_unequal_point_counts_are_refused(tmp_path):
+    first = simulate.Case({"A": [(0, 0), (1e-9, 1.2)]}, {}, 2e-9)
+    second = simulate.Case({"A": [(0, 0), (1e-9, 1.2), (1.5e-9, 0)]}, {}, 2e-9)
+    corner = simulate.CORNERS["typ_1p20V_25C"]
+    with pytest.raises(SimulationError):
+        simulate.write_deck(tmp_path, "x.spice", "x", ["A", "VDD", "VSS"], corner, [first, second], [])
+
+
+# library header
+
+def test_kit_header_thresholds():
+    header = kit_header("typ_1p20V_25C")
+    assert (header["input"], header["slew_lower"], header["slew_upper"]) == (0.5, 0.2, 0.8)
+
+
+def test_header_with_unequal_thresholds_fails():
+    with pytest.raises(HeaderError):
+        read_header((CASES / "header_unequal.lib").read_text())
+
+
+def test_header_with_another_time_unit_fails():
+    text = (CASES / "header_good.lib").read_text().replace('"1ns"', '"1ps"')
+    with pytest.raises(HeaderError):
+        read_header(text)
+    read_header((CASES / "header_good.lib").read_text())
+
+
+def test_header_garbled_fails():
+    with pytest.raises(HeaderError):
+        read_header("library (x) { time_unit : ")
+
+
+# one characterised delay against an independent deck
+
+@pytest.mark.slow
+def test_hitlatch_delay_matches_an_independent_deck(tmp_path):
+    from tessel.characterise import characterise
+    from tessel.schematic import write
+
+    root = Path(__file__).parent.parent
+    netlist = write(root / "cells" / "dh_hitlatch", tmp_path)
+    setting = ("dh_hitlatch", "typ_1p20V_25C", str(netlist), THRESHOLDS)
+    rows = characterise.task_arc(setting, tmp_path / "arc", "hit_p", None, 0.0966)
+    ours = rows[1][0]["delay_ns"]
+
+    # The same edge, 0.0966 ns from 20% to 80% (0.161 ns full ramp), into 23.4 fF, measured by ngspice itself
+    deck = (CASES / "hitlatch_delay.sp").read_text().replace("NETLIST", str(netlist))
+    folder = tmp_path / "independent"
+    folder.mkdir()
+    (folder / "deck.sp").write_text(deck)
+    shutil.copyfile(simulate.SPICEINIT, folder / ".spiceinit")
+    env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=env, capture_output=True,
+                          text=True, timeout=120)
+    values = [line.split("=")[1].split()[0] for line in done.stdout.splitlines() if line.startswith("tphl_check")]
+    assert values, done.stdout[-2000:]
+    theirs = float(values[0]) * 1e9
+    assert ours == pytest.approx(theirs, rel=0.01, abs=0.001)
+
+
+def test_an_edge_inside_the_quiet_window_is_refused():
+    from tessel.characterise.characterise import check_quiet
+
+    d = Drive(1.2, THRESHOLDS, {"A": 0, "B": 0})
+    d.edge("B", 1.8)
+    d.edge("A", 2.0, 0.0186)
+    event = {"pin": "A", "start": 2.0 - d.full(0.0186) / 2}
+    with pytest.raises(MeasureError):
+        check_quiet(d.case({}, 3.0), event)
+    d = Drive(1.2, THRESHOLDS, {"A": 0, "B": 0})
+    d.edge("B", 1.5)
+    d.edge("A", 2.0, 0.0186)
+    check_quiet(d.case({}, 3.0), event)
