@@ -334,9 +334,10 @@ class CountBit(Plan):
         ]
 
     def widths(self):
-        # sides are the stored Q, since a pulse that is long enough from one state can be too short from the other
-        return [("CNT", [("rise_constraint", [0, 1]), ("fall_constraint", [0, 1])]),
-                ("SCK", [("rise_constraint", [0, 1]), ("fall_constraint", [0, 1])])]
+        # sides are the stored Q and the level of the other clock, which the clock mux still sees
+        sides = list(product([0, 1], [0, 1]))
+        return [("CNT", [("rise_constraint", sides), ("fall_constraint", sides)]),
+                ("SCK", [("rise_constraint", sides), ("fall_constraint", sides)])]
 
     def constraint_case(self, pin, related, kind, direction, side, x, span, con_slew, rel_slew):
         p = self.pace
@@ -411,12 +412,16 @@ class CountBit(Plan):
         p = self.pace
         d = self.drive(CNT=0, SI=0, SCK=0, SHIFT=1)
         full = d.full(slew)
+        q, other = side
         if pin == "CNT":
-            t = self._count_mode(d, side, 0.3)
-        else:
-            t = self._load(d, side, 0.3)
-            d.edge("SI", t)
+            t = self._count_mode(d, q, 0.3)
+            d.set("SCK", other, t)
             t += p
+        else:
+            t = self._load(d, q, 0.3)
+            d.set("CNT", other, t)
+            d.edge("SI", t + p)
+            t += 2 * p
         if direction == "fall_constraint":
             d.edge(pin, t)
             t += p
@@ -424,7 +429,7 @@ class CountBit(Plan):
                 d.edge("SI", t)
                 t += p
         end = d.pulse(pin, t + full / 2 + QUIET_NS, x, slew) + 1.5 * p
-        expect = 1 - side if direction == "rise_constraint" else side
+        expect = 1 - q if direction == "rise_constraint" else q
         return d.case({"Q": 0.0}, end, 10.0, {"expect": {"Q": expect}})
 
 
