@@ -97,20 +97,19 @@ def input_charge(time, current, start, end):
     return -integral(time, current, start, end)
 
 
-def slowest(values):
-    """Greatest of the figures of the side states: the delay or constraint that a table must give."""
+def _complete(values, what):
     values = list(values)
     if not values:
-        raise MeasureError("no side state gave a figure")
+        raise MeasureError("no %s gave a figure" % what)
     if any(v is None or not np.isfinite(v) for v in values):
-        raise MeasureError("a side state gave no figure")
-    return max(values)
+        raise MeasureError("a %s gave no figure" % what)
+    return values
+
+
+def slowest(values):
+    """Greatest of the figures of the side states: the delay or constraint that a table must give."""
+    return max(_complete(values, "side state"))
 
 
 def least(values):
-    values = list(values)
-    if not values:
-        raise MeasureError("no figure to pick from")
-    if any(v is None or not np.isfinite(v) for v in values):
-        raise MeasureError("a figure is missing")
-    return min(values)
+    return min(_complete(values, "run"))

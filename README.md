@@ -40,7 +40,7 @@ On a fresh machine of the project's kind, from the repository's root:
 | tessel/ | template measurement, schematic writer, LEF writer, characteriser, specify writer |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | lef/, lib/ | committed LEF and Liberty views |
-| doc/ | the design review table and the template numbers |
+| doc/ | the design review table, the template numbers and the comparison with the kit's cells |
 | tests/ | pytest tests, inputs we wrote (cases/), files from elsewhere (fixtures/) and planted faults (faults/) |
 
 Nothing under build/ is committed.
