@@ -21,7 +21,7 @@ LEFS := $(CELLS:%=build/lef/%.lef) build/lef/tessel_site.lef
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 LIBS := $(CORNERS:%=build/lib/tessel_%.lib)
 
-.PHONY: all views template schematic gds lef extract lib pytest signoff test pending clean
+.PHONY: all views template schematic gds lef extract lib between bench-char compare-char pytest signoff test pending clean
 
 all: views signoff pending
 
@@ -56,15 +56,35 @@ build/extracted/%.spice: build/gds/%.gds build/schematic/%.spice
 	signoff extract signoff/tessel.toml $*
 	test -s $@
 
-$(LIBS) &: $(EXTRACTED) $(LEFS) $(wildcard tessel/characterise/*.py)
-	$(PYTHON) -m tessel.characterise --netlist 'build/extracted/{cell}.spice' --lef 'build/lef/{cell}.lef' \
-	  --gds 'build/gds/{cell}.gds' --out build/lib --work build/char --jobs $(JOBS)
+CHARACTERISE := $(PYTHON) -m tessel.characterise $(CELLS:%=--cell %) --netlist 'build/extracted/{cell}.spice' \
+  --lef 'build/lef/{cell}.lef' --gds 'build/gds/{cell}.gds' --jobs $(JOBS)
+
+$(LIBS) &: $(EXTRACTED) $(LEFS) $(wildcard tessel/characterise/*.py) $(wildcard cells/*/*_char.py)
+	rm -rf build/char
+	$(CHARACTERISE) --out build/lib --work build/char
+
+# setup, hold, recovery and removal between the grid points, against signoff/pending
+between: $(LIBS)
+	rm -rf build/between
+	$(PYTHON) -m tessel.characterise.between $(CELLS:%=--cell %) --jobs $(JOBS)
+
+# a benchmark: ngspice runs and their CPU seconds by cell and corner, from a clean characterisation
+bench-char: $(EXTRACTED) $(LEFS)
+	rm -rf build/bench-char
+	time $(CHARACTERISE) --out build/bench-char/lib --work build/bench-char
+
+# the seeded search against the earlier full-range bisection at one grid point of each kind
+compare-char: $(LIBS)
+	rm -rf build/compare
+	$(PYTHON) -m tessel.characterise.compare --jobs $(JOBS) \
+	  --point dh_cntbit:SI:SCK:setup_rising:rise_constraint:2:1 --point dh_cntbit:SCK:rise_constraint:1 \
+	  --point dh_hitlatch:CLR:HIT:recovery_rising:fall_constraint:2:1 --point dh_hitlatch:HIT:rise_constraint:1
 
 # copy the rebuilt views over the committed ones (a developer's step; CI compares them)
 commit-views: lef lib
 	cp $(LEFS) lef/
 	cp $(LIBS) lib/
-	$(PYTHON) -m tessel.specify
+	$(PYTHON) -m tessel.specify $(CELLS)
 
 pytest: schematic gds
 	$(PYTHON) -m pytest -q
@@ -81,6 +101,7 @@ test:
 	status=0
 	step() { local name=$$1; shift; local t0=$$(date +%s); "$$@" || status=1; echo "step $$name: $$(( $$(date +%s) - t0 )) s"; }
 	step views $(MAKE) --no-print-directory views
+	step between $(MAKE) --no-print-directory between
 	step pytest $(MAKE) --no-print-directory pytest
 	if [ $$status -eq 0 ]; then step signoff-tessel signoff run signoff/tessel.toml; fi
 	$(MAKE) --no-print-directory pending

@@ -130,7 +130,7 @@ def replace_block(text, lines):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m tessel.specify", description=__doc__)
     parser.add_argument("--lib", default="lib/tessel_typ_1p20V_25C.lib")
-    parser.add_argument("cells", nargs="*", default=["dh_cntbit", "dh_hitlatch"])
+    parser.add_argument("cells", nargs="+")
     args = parser.parse_args(argv)
     try:
         library = parse_liberty(Path(args.lib).read_text())

@@ -47,10 +47,39 @@ def test_log_with_error_fails():
         simulate.check_log("Error: unknown subckt: xdut\ntessel run complete\n")
 
 
-def test_log_cut_short_fails():
+def test_log_with_a_missing_vector_fails():
     with pytest.raises(SimulationError):
-        simulate.check_log("Circuit: test\n")
-    simulate.check_log("Circuit: test\ntessel run complete\n")
+        simulate.check_log("Warning from checkvalid: vector nonode is not available or has zero length.\n")
+    simulate.check_log("Circuit: test\nNo. of Data Rows : 59\n")
+
+
+# persistent ngspice
+
+RESISTOR = ["* resistor divider", "v1 a 0 1.2", "r1 a b 1k", "r2 b 0 3k"]
+
+
+def test_session_answers_each_command_group(tmp_path):
+    session = simulate.Session(tmp_path / "s", RESISTOR)
+    try:
+        first = session.send(["op", "print v(b)"])
+        second = session.send(["print v(a)"])
+    finally:
+        session.close()
+    assert "v(b) = 9.000000e-01" in first
+    assert "v(a) = 1.200000e+00" in second and "v(b)" not in second
+
+
+def test_session_with_a_broken_circuit_fails(tmp_path):
+    with pytest.raises(SimulationError):
+        simulate.Session(tmp_path / "s", RESISTOR + ["xbad a b nosuchcell"])
+
+
+def test_session_that_stops_fails(tmp_path):
+    session = simulate.Session(tmp_path / "s", RESISTOR)
+    session.process.kill()
+    session.process.wait()
+    with pytest.raises(SimulationError):
+        session.send(["op"])
 
 
 # threshold crossings
@@ -181,12 +210,17 @@ def test_overlapping_edges_are_refused():
         d.edge("A", 2.1, 0.3)
 
 
-def test_runs_with_unequal_point_counts_are_refused(tmp_path):
-    first = simulate.Case({"A": [(0, 0), (1e-9, 1.2)]}, {}, 2e-9)
-    second = simulate.Case({"A": [(0, 0), (1e-9, 1.2), (1.5e-9, 0)]}, {}, 2e-9)
-    corner = simulate.CORNERS["typ_1p20V_25C"]
+def test_cases_out_of_time_order_or_with_other_inputs_are_refused():
+    good = simulate.Case({"A": [(0, 0), (1e-9, 1.2)]}, {}, 2e-9)
+    backwards = simulate.Case({"A": [(0, 0), (1e-9, 1.2), (0.5e-9, 0)]}, {}, 2e-9)
+    other = simulate.Case({"B": [(0, 0), (1e-9, 1.2)]}, {}, 2e-9)
+    simulate._check_cases([good], ["A"], ["A", "VDD", "VSS"], [])
     with pytest.raises(SimulationError):
-        simulate.write_deck(tmp_path, "x.spice", "x", ["A", "VDD", "VSS"], corner, [first, second], [])
+        simulate._check_cases([good, backwards], ["A"], ["A", "VDD", "VSS"], [])
+    with pytest.raises(SimulationError):
+        simulate._check_cases([good, other], ["A"], ["A", "VDD", "VSS"], [])
+    with pytest.raises(SimulationError):
+        simulate._check_cases([good], ["A"], ["A", "Y", "VDD", "VSS"], [])
 
 
 # library header
@@ -222,7 +256,8 @@ def test_hitlatch_delay_matches_an_independent_deck(tmp_path):
 
     root = Path(__file__).parent.parent
     netlist = write(root / "cells" / "dh_hitlatch", tmp_path)
-    setting = ("dh_hitlatch", "typ_1p20V_25C", str(netlist), THRESHOLDS)
+    setting = characterise.Setting("dh_hitlatch", "typ_1p20V_25C", str(netlist), THRESHOLDS,
+                                   str(root / "cells"), str(tmp_path))
     rows = characterise.task_arc(setting, tmp_path / "arc", "hit_p", None, 0.0966)
     ours = rows[1][0]["delay_ns"]
 
@@ -254,3 +289,72 @@ def test_an_edge_inside_the_quiet_window_is_refused():
     d.edge("B", 1.5)
     d.edge("A", 2.0, 0.0186)
     check_quiet(d.case({}, 3.0), event)
+
+
+@pytest.mark.slow
+def test_a_session_run_equals_its_own_batch_deck(tmp_path):
+    # the same case after another one in a session, and alone in a fresh batch ngspice
+    from tessel.characterise import characterise
+    from tessel.schematic import write
+
+    root = Path(__file__).parent.parent
+    netlist = write(root / "cells" / "dh_hitlatch", tmp_path)
+    setting = characterise.Setting("dh_hitlatch", "typ_1p20V_25C", str(netlist), THRESHOLDS,
+                                   str(root / "cells"), str(tmp_path))
+    plan = characterise.make_plan(setting)
+    first = characterise.accurate(plan.width_case("HIT", "rise_constraint", None, 0.15, 0.0186),
+                                  characterise.SEARCH_ACCURACY)
+    second = characterise.accurate(plan.width_case("HIT", "rise_constraint", None, 0.25, 0.0186),
+                                   characterise.SEARCH_ACCURACY)
+    characterise._run(setting, tmp_path / "first", [first])
+    _, (ours,) = characterise._run(setting, tmp_path / "second", [second])
+    folder = tmp_path / "second"
+    shutil.copyfile(simulate.SPICEINIT, folder / ".spiceinit")
+    (folder / "case0.txt").unlink()
+    env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+    subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=env, capture_output=True, text=True,
+                   timeout=120, check=True)
+    theirs = simulate.read_waveform(folder / "case0.txt", list(ours)[1:])
+    assert np.array_equal(ours["time"], theirs["time"])
+    assert np.array_equal(ours["v(p)"], theirs["v(p)"])
+
+
+# run counts
+
+def write_usage(folder, text):
+    folder.mkdir(parents=True)
+    (folder / "usage.txt").write_text(text)
+
+
+def test_usage_adds_up_by_cell_and_corner(tmp_path):
+    write_usage(tmp_path / "typ" / "a" / "arc" / "x", "transients 7\nprocesses 1\ncpu_s 2.5\n")
+    write_usage(tmp_path / "typ" / "a" / "leak" / "y", "transients 1\nprocesses 0\ncpu_s 0.5\n")
+    write_usage(tmp_path / "slow" / "a" / "leak" / "y", "transients 1\nprocesses 0\ncpu_s 0.25\n")
+    from tessel.characterise.characterise import usage
+
+    totals = usage(tmp_path)
+    assert totals[("a", "typ")] == {"runs": 2, "transients": 8, "processes": 1, "cpu_s": 3.0}
+    assert totals[("a", "slow")]["cpu_s"] == 0.25
+
+
+@pytest.mark.parametrize("text", ["transients 7\nprocesses 1\n", "transients 7\nprocesses 1\ncpu_s\n",
+                                  "transients 7\nprocesses 1\ncpu_s 2.5 s\n",
+                                  "transients 7\nprocesses 1\ncpu_s abc\n"])
+def test_garbled_usage_fails(tmp_path, text):
+    from tessel.characterise.characterise import usage
+
+    write_usage(tmp_path / "typ" / "a" / "arc" / "x", text)
+    with pytest.raises(CharacterisationError):
+        usage(tmp_path)
+
+
+def test_comparison_points_parse_and_garbled_ones_fail():
+    from tessel.characterise.between import BetweenError
+    from tessel.characterise.compare import parse_point
+
+    assert parse_point("c:SI:SCK:setup_rising:rise_constraint:2:1") == \
+        ("c", ("constraint", "SI", "SCK", "setup_rising", "rise_constraint", 2, 1))
+    assert parse_point("c:SCK:rise_constraint:1")[1][0] == "width"
+    for text in ["c:SCK:rise_constraint", "c:SI:SCK:setup_rising:rise_constraint:2:x"]:
+        with pytest.raises(BetweenError):
+            parse_point(text)

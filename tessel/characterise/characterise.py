@@ -1,16 +1,17 @@
-"""Run every measurement of the cells at one corner through a pool of ngspice runs."""
+"""Run every measurement of the cells at every corner through a pool of workers."""
 import re
 from concurrent.futures import ProcessPoolExecutor
+from dataclasses import dataclass
 from pathlib import Path
 
-from . import measure, simulate
-from .cells import PLANS
+from . import measure, plan as plans, simulate
 from .measure import MeasureError
+from .plan import DescriptionError
 from .simulate import CORNERS, SimulationError
 
 SLEWS_NS = [0.0186, 0.0966, 0.174, 0.3294, 0.6408, 1.263, 2.5074]
 LOADS_PF = [0.001, 0.0234, 0.039, 0.0648, 0.108, 0.18, 0.3]
-CONSTRAINT_SLEWS_NS = [0.0186, 2.5074]
+CONSTRAINT_SLEWS_NS = [0.0186, 0.51636, 1.263, 2.5074]
 WIDTH_SLEWS_NS = [0.0186, 0.6408, 2.5074]
 SCAN_SLEW_INDEX = 3
 CAPACITANCE_SLEW_INDEX = 2
@@ -19,23 +20,80 @@ RESOLUTION_NS = 0.002
 MARGIN_NS = 0.002
 ROW_HEIGHT_UM = 7.56
 QUIET_WINDOW_S = 0.3e-9
+SEED_HALF_WIDTH_NS = 0.003
+EDGE_HALF_WIDTH_NS = 0.025
+WIDENINGS = 6
+BISECTION_STEPS = 64
+
+# A search only asks for the final state, so its transients leave ngspice's step free up to
+# max_step and hold it by a tighter truncation error instead; the PWL corners are breakpoints,
+# so input edges stay resolved. The edges of input pins that switch no output are measured
+# for charge and energy alone and take the same setting. Arcs keep the print step as their
+# largest step, because their output slews need the points. A leakage state is quiet for
+# microseconds.
+SEARCH_ACCURACY = {"tstep": 20e-12, "max_step": 100e-12, "reltol": 1e-4, "trtol": 1.0}
+PIN_ACCURACY = {"max_step": 100e-12, "reltol": 1e-4, "trtol": 1.0}
+ARC_ACCURACY = {}
+LEAKAGE_ACCURACY = {"max_step": 10e-9}
+
 
 
 class CharacterisationError(RuntimeError):
     pass
 
 
-def make_plan(cell, corner_name, thresholds):
-    corner = CORNERS[corner_name]
-    return PLANS[cell](corner.vdd, thresholds, PACE_NS[corner_name])
+class WideningError(CharacterisationError):
+    """A seeded bracket that still missed the answer after its last widening."""
+
+
+FAILURES = (SimulationError, MeasureError, DescriptionError, CharacterisationError, ValueError)
+
+
+@dataclass
+class Setting:
+    """What a worker needs to simulate one cell at one corner."""
+    cell: str
+    corner: str
+    netlist: str
+    thresholds: dict
+    cells_dir: str = "cells"
+    work: str = "build/char"
+
+
+_classes = {}
+_ports = {}
+
+
+def make_plan(setting):
+    key = (setting.cell, setting.cells_dir)
+    if key not in _classes:
+        _classes[key] = plans.load(setting.cell, setting.cells_dir)
+    return _classes[key](CORNERS[setting.corner].vdd, setting.thresholds, PACE_NS[setting.corner])
+
+
+def check_description(setting):
+    """Load and validate a cell's description against the ports of its netlist."""
+    plans.validate(make_plan(setting), ports(setting))
+
+
+def ports(setting):
+    key = (setting.netlist, setting.cell)
+    if key not in _ports:
+        _ports[key] = simulate.subcircuit_ports(setting.netlist, setting.cell)
+    return _ports[key]
 
 
 def _run(setting, folder, cases):
-    cell, corner_name, netlist, thresholds = setting
-    corner = CORNERS[corner_name]
-    plan = make_plan(cell, corner_name, thresholds)
-    ports = simulate.subcircuit_ports(netlist, cell)
-    return plan, simulate.run(folder, netlist, cell, ports, corner, cases, plan.outputs)
+    plan = make_plan(setting)
+    waves = simulate.run(folder, setting.netlist, setting.cell, ports(setting), CORNERS[setting.corner],
+                         cases, plan.outputs, sessions=Path(setting.work) / "sessions")
+    return plan, waves
+
+
+def accurate(case, accuracy):
+    for name, value in accuracy.items():
+        setattr(case, name, value)
+    return case
 
 
 def _check_expected(plan, case, wave):
@@ -83,8 +141,8 @@ def measure_event(plan, case, wave, event, load_pf):
 
 
 def task_arc(setting, folder, key, side, slew):
-    plan = make_plan(setting[0], setting[1], setting[3])
-    cases = [plan.arc_case(key, side, slew, load) for load in LOADS_PF]
+    plan = make_plan(setting)
+    cases = [accurate(plan.arc_case(key, side, slew, load), ARC_ACCURACY) for load in LOADS_PF]
     plan, waves = _run(setting, folder, cases)
     rows = []
     for case, wave, load in zip(cases, waves, LOADS_PF):
@@ -95,9 +153,10 @@ def task_arc(setting, folder, key, side, slew):
 
 
 def task_pins(setting, folder, slew):
-    plan = make_plan(setting[0], setting[1], setting[3])
+    plan = make_plan(setting)
     found = []
     for n, case in enumerate(plan.pin_cases(slew)):
+        accurate(case, PIN_ACCURACY)
         plan, (wave,) = _run(setting, Path(folder, "case%d" % n), [case])
         _check_expected(plan, case, wave)
         for event in case.info["events"]:
@@ -107,71 +166,182 @@ def task_pins(setting, folder, slew):
 
 
 def task_leakage(setting, folder, state):
-    plan = make_plan(setting[0], setting[1], setting[3])
-    case = plan.leakage_case(state)
+    plan = make_plan(setting)
+    case = accurate(plan.leakage_case(state), LEAKAGE_ACCURACY)
     plan, (wave,) = _run(setting, folder, [case])
     _check_expected(plan, case, wave)
     a, b = case.info["leak_window"]
     return measure.mean_power(wave["time"], wave["i(vvdd)"], plan.vdd, a * 1e-9, b * 1e-9) * 1e12
 
 
-def search(works, lo, hi, resolution=RESOLUTION_NS):
-    """Least x at which works(x) holds, by bisection; the ends of the range must fail and pass."""
-    if not works(hi):
-        raise CharacterisationError("the cell fails even at %.4g ns" % hi)
-    if works(lo):
-        raise CharacterisationError("the cell still works at %.4g ns, the search range is too narrow" % lo)
+def search(works, lo, hi, resolution=RESOLUTION_NS, seed=None, half_width=SEED_HALF_WIDTH_NS,
+           widenings=WIDENINGS, floor=False):
+    """Least x in [lo, hi] at which works(x) holds, within resolution, by bisection.
+
+    Without a seed the bracket is the whole range, whose ends must fail and work. With a seed it
+    starts at seed +- half_width; while an end has the wrong outcome the bracket moves past it
+    and doubles, at most `widenings` times, and never beyond the range. The answer is always a
+    point that worked, with a point that failed less than resolution below it, except that with
+    floor set a cell that works at lo returns lo."""
+    if not lo < hi:
+        raise CharacterisationError("the search range %.4g..%.4g ns is empty" % (lo, hi))
+    if seed is None:
+        low, high = lo, hi
+    else:
+        low, high = max(lo, seed - half_width), min(hi, seed + half_width)
+        if not low < high:
+            raise CharacterisationError("the seed %.4g ns lies outside the range %.4g..%.4g ns" % (seed, lo, hi))
+    width = high - low
+    moves = 0
+    low_failed = False
+    while not works(high):
+        if high >= hi:
+            raise CharacterisationError("the cell fails even at %.4g ns" % hi)
+        moves += 1
+        if moves > widenings:
+            raise WideningError("the answer lies above %.4g ns after %d widenings" % (high, widenings))
+        width *= 2
+        low, high, low_failed = high, min(hi, high + width), True
+    while not low_failed and works(low):
+        if low <= lo and floor:
+            return lo
+        if low <= lo:
+            raise CharacterisationError("the cell still works at %.4g ns, the search range is too narrow" % lo)
+        moves += 1
+        if moves > widenings:
+            raise WideningError("the answer lies below %.4g ns after %d widenings" % (low, widenings))
+        width *= 2
+        low, high = max(lo, low - width), low
     steps = 0
-    while hi - lo > resolution:
+    while high - low > resolution * (1 + 1e-9):
         steps += 1
-        if steps > 64:
+        if steps > BISECTION_STEPS:
             raise CharacterisationError("search did not converge")
-        middle = (lo + hi) / 2
+        middle = (low + high) / 2
         if works(middle):
-            hi = middle
+            high = middle
         else:
-            lo = middle
-    return hi
+            low = middle
+    return high
 
 
-def _works(setting, folder, cases):
-    plan, waves = _run(setting, folder, cases)
-    for case, wave in zip(cases, waves):
+def predict(table, i, j):
+    """Seed and half width for point (i, j) of a table from the points found before it.
+
+    Rows are found in order, so a point has its left, upper and upper-left neighbours: their
+    plane where all three exist, which lands within a few ps, else the step between the two
+    before it in its row or column repeated, with a wider bracket. The kit's slew grid widens
+    about as fast as the constraints bend, so a step per index point lands nearer than a line
+    in the slew does. A point with one neighbour or none searches the whole range."""
+    if i > 0 and j > 0:
+        return table[i - 1][j] + table[i][j - 1] - table[i - 1][j - 1], SEED_HALF_WIDTH_NS
+    if j > 1:
+        return 2 * table[i][j - 1] - table[i][j - 2], EDGE_HALF_WIDTH_NS
+    if i > 1:
+        return 2 * table[i - 1][j] - table[i - 2][j], EDGE_HALF_WIDTH_NS
+    return None, None
+
+
+def search_sides(works, sides, lo, hi, seed=None, half_width=SEED_HALF_WIDTH_NS, order=None):
+    """Least x at which the cell works in every side state: works(side, x).
+
+    The bisection runs on one side state, the one that failed last, and the others are tried
+    once at its answer. Where one fails there, its own boundary lies higher, so the search goes on
+    upward from that answer to the range's end on the failing side. A side that works over the
+    whole range stops at its low end and hands over in the same way. The answer lies within the
+    resolution of the highest boundary of the side states, as a bisection of all of them together
+    would, with about half the transients of a two-sided table."""
+    order = list(range(len(sides))) if order is None else order
+    critical = order[0]
+    try:
+        answer = search(lambda x: works(critical, x), lo, hi, seed=seed, half_width=half_width, floor=True)
+    except WideningError:
+        # the seed came from another side's boundary; this side's lies far from it
+        answer = search(lambda x: works(critical, x), lo, hi, floor=True)
+    for _ in range(len(sides)):
+        failed = next((k for k in order if k != critical and not works(k, answer)), None)
+        if failed is None and answer <= lo:
+            raise CharacterisationError("the cell still works at %.4g ns, the search range is too narrow" % lo)
+        if failed is None:
+            return answer
+        order.remove(failed)
+        order.insert(0, failed)
+        critical = failed
+        answer = search(lambda x: works(critical, x), answer, hi)
+    raise CharacterisationError("the side states kept moving the answer up")
+
+
+def _side_runner(setting, folder, make_case, sides, accuracy):
+    """works(side, x): the cell ends as expected in that side state, each run in its own folder."""
+    count = [0]
+
+    def works(k, x):
+        count[0] += 1
+        case = accurate(make_case(sides[k], x), accuracy)
+        plan, (wave,) = _run(setting, Path(folder, "run%02d" % count[0]), [case])
         try:
             _check_expected(plan, case, wave)
         except MeasureError:
             return False
-    return True
+        return True
+
+    return works
 
 
-def task_constraint(setting, folder, pin, related, kind, direction, sides, con_slew, rel_slew):
-    plan = make_plan(setting[0], setting[1], setting[3])
+def constraint_span(plan, con_slew, rel_slew):
     d = plan.drive(**{p: 0 for p in plan.inputs})
     reach = (d.full(con_slew) + d.full(rel_slew)) / 2
-    span = (-(0.3 * plan.pace + 0.6 * reach), 0.6 * plan.pace + 0.6 * reach)
-    count = [0]
-
-    def works(x):
-        count[0] += 1
-        cases = [plan.constraint_case(pin, related, kind, direction, side, x, span, con_slew, rel_slew)
-                 for side in sides]
-        return _works(setting, Path(folder, "step%02d" % count[0]), cases)
-
-    return search(works, *span) + MARGIN_NS
+    return -(0.3 * plan.pace + 0.6 * reach), 0.6 * plan.pace + 0.6 * reach
 
 
-def task_width(setting, folder, pin, direction, sides, slew):
-    plan = make_plan(setting[0], setting[1], setting[3])
+def width_span(plan, slew):
     d = plan.drive(**{p: 0 for p in plan.inputs})
-    span = (0.005, 1.0 * plan.pace + 0.6 * d.full(slew))
-    count = [0]
+    return 0.005, 1.0 * plan.pace + 0.6 * d.full(slew)
 
-    def works(x):
-        count[0] += 1
-        cases = [plan.width_case(pin, direction, side, x, slew) for side in sides]
-        return _works(setting, Path(folder, "step%02d" % count[0]), cases)
 
-    return search(works, *span) + MARGIN_NS
+def constraint_point(setting, folder, pin, related, kind, direction, sides, con_slew, rel_slew,
+                     seed=None, half_width=SEED_HALF_WIDTH_NS, order=None, accuracy=SEARCH_ACCURACY):
+    """The least working constraint at one pair of slews, without the margin."""
+    plan = make_plan(setting)
+    span = constraint_span(plan, con_slew, rel_slew)
+
+    def make_case(side, x):
+        return plan.constraint_case(pin, related, kind, direction, side, x, span, con_slew, rel_slew)
+
+    return search_sides(_side_runner(setting, folder, make_case, sides, accuracy), sides, *span, seed=seed,
+                        half_width=half_width, order=order)
+
+
+def width_point(setting, folder, pin, direction, sides, slew, order=None, accuracy=SEARCH_ACCURACY):
+    """The least working pulse width at one slew, without the margin, over the whole range:
+    widths grow too fast with the slew for a neighbour to seed them."""
+    plan = make_plan(setting)
+
+    def make_case(side, x):
+        return plan.width_case(pin, direction, side, x, slew)
+
+    return search_sides(_side_runner(setting, folder, make_case, sides, accuracy), sides, *width_span(plan, slew),
+                        order=order)
+
+
+def task_constraint(setting, folder, pin, related, kind, direction, sides):
+    """One constraint table on CONSTRAINT_SLEWS_NS squared, each point seeded from those before."""
+    n = len(CONSTRAINT_SLEWS_NS)
+    table = [[None] * n for _ in range(n)]
+    order = list(range(len(sides)))
+    for i in range(n):
+        for j in range(n):
+            seed, half_width = predict(table, i, j)
+            table[i][j] = constraint_point(setting, Path(folder, "%d_%d" % (i, j)), pin, related, kind,
+                                           direction, sides, CONSTRAINT_SLEWS_NS[i], CONSTRAINT_SLEWS_NS[j],
+                                           seed, half_width, order)
+    return [[value + MARGIN_NS for value in row] for row in table]
+
+
+def task_width(setting, folder, pin, direction, sides):
+    order = list(range(len(sides)))
+    return [width_point(setting, Path(folder, "%d" % i), pin, direction, sides, slew, order) + MARGIN_NS
+            for i, slew in enumerate(WIDTH_SLEWS_NS)]
 
 
 def cell_width_um(cell, gds, lef):
@@ -201,64 +371,70 @@ def cell_width_um(cell, gds, lef):
     return width
 
 
-def characterise(cells, corner_name, netlists, thresholds, work, jobs):
-    """All figures of the cells at one corner, as nested dicts for the Liberty writer."""
-    work = Path(work) / corner_name
+def characterise(settings, jobs):
+    """All figures of each (cell, corner) setting, as nested dicts for the Liberty writer.
+
+    Every setting shares one pool. The searches go in first because they are the longest tasks."""
     pending = {}
     scans = {}
     chosen = {}
+    for setting in settings:
+        check_description(setting)
     with ProcessPoolExecutor(max_workers=jobs) as pool:
-        for cell in cells:
-            setting = (cell, corner_name, str(netlists[cell]), thresholds)
-            plan = make_plan(cell, corner_name, thresholds)
-            base = work / cell
+        for setting in settings:
+            plan = make_plan(setting)
+            base = Path(setting.work) / setting.corner / setting.cell
+            name = (setting.cell, setting.corner)
+            for pin, related, kind, groups in plan.constraints():
+                for direction, sides in groups:
+                    folder = base / "constraint" / ("%s_%s_%s_%s" % (pin, related, kind, direction))
+                    pending[name + ("constraint", pin, related, kind, direction)] = pool.submit(
+                        task_constraint, setting, folder, pin, related, kind, direction, sides)
+            for pin, groups in plan.widths():
+                for direction, sides in groups:
+                    folder = base / "width" / ("%s_%s" % (pin, direction))
+                    pending[name + ("width", pin, direction)] = pool.submit(
+                        task_width, setting, folder, pin, direction, sides)
+        for setting in settings:
+            plan = make_plan(setting)
+            base = Path(setting.work) / setting.corner / setting.cell
+            name = (setting.cell, setting.corner)
             for key, related, out, _, _, _, _, sides in plan.arcs():
                 for n, side in enumerate(sides):
                     folder = base / "arc" / key / ("side%d" % n) / ("slew%d" % SCAN_SLEW_INDEX)
-                    scans[(cell, key, n)] = pool.submit(task_arc, setting, folder, key, side, SLEWS_NS[SCAN_SLEW_INDEX])
+                    scans[name + (key, n)] = pool.submit(task_arc, setting, folder, key, side,
+                                                         SLEWS_NS[SCAN_SLEW_INDEX])
             for i, slew in enumerate(SLEWS_NS):
-                pending[(cell, "pins", i)] = pool.submit(task_pins, setting, base / "pins" / ("slew%d" % i), slew)
+                pending[name + ("pins", i)] = pool.submit(task_pins, setting, base / "pins" / ("slew%d" % i), slew)
             for n, state in enumerate(plan.leakage_states()):
-                pending[(cell, "leak", n)] = pool.submit(task_leakage, setting, base / "leak" / ("state%d" % n), state)
-            for pin, related, kind, groups in plan.constraints():
-                for direction, sides in groups:
-                    for i, con in enumerate(CONSTRAINT_SLEWS_NS):
-                        for j, rel in enumerate(CONSTRAINT_SLEWS_NS):
-                            folder = base / "constraint" / ("%s_%s_%s_%s" % (pin, related, kind, direction)) / ("%d_%d" % (i, j))
-                            pending[(cell, "constraint", pin, related, kind, direction, i, j)] = pool.submit(
-                                task_constraint, setting, folder, pin, related, kind, direction, sides, con, rel)
-            for pin, groups in plan.widths():
-                for direction, sides in groups:
-                    for i, slew in enumerate(WIDTH_SLEWS_NS):
-                        folder = base / "width" / ("%s_%s" % (pin, direction)) / ("%d" % i)
-                        pending[(cell, "width", pin, direction, i)] = pool.submit(
-                            task_width, setting, folder, pin, direction, sides, slew)
+                pending[name + ("leak", n)] = pool.submit(task_leakage, setting, base / "leak" / ("state%d" % n),
+                                                          state)
         failures = []
-        for cell in cells:
-            setting = (cell, corner_name, str(netlists[cell]), thresholds)
-            plan = make_plan(cell, corner_name, thresholds)
+        for setting in settings:
+            plan = make_plan(setting)
+            name = (setting.cell, setting.corner)
             for key, related, out, _, _, _, _, sides in plan.arcs():
                 try:
-                    rows = [scans[(cell, key, n)].result() for n in range(len(sides))]
-                except (SimulationError, MeasureError, CharacterisationError, ValueError) as error:
-                    failures.append("%s/%s scan: %s" % (cell, key, error))
+                    rows = [scans[name + (key, n)].result() for n in range(len(sides))]
+                except FAILURES as error:
+                    failures.append("%s/%s/%s scan: %s" % (setting.cell, setting.corner, key, error))
                     continue
                 n = slowest_side(rows, key)
-                chosen[(cell, key)] = n
-                pending[(cell, "arc", key, n, SCAN_SLEW_INDEX)] = scans[(cell, key, n)]
+                chosen[name + (key,)] = n
+                pending[name + ("arc", key, n, SCAN_SLEW_INDEX)] = scans[name + (key, n)]
                 for i, slew in enumerate(SLEWS_NS):
                     if i != SCAN_SLEW_INDEX:
-                        folder = work / cell / "arc" / key / ("side%d" % n) / ("slew%d" % i)
-                        pending[(cell, "arc", key, n, i)] = pool.submit(task_arc, setting, folder, key, sides[n], slew)
+                        folder = Path(setting.work) / setting.corner / setting.cell / "arc" / key / ("side%d" % n) / ("slew%d" % i)
+                        pending[name + ("arc", key, n, i)] = pool.submit(task_arc, setting, folder, key, sides[n], slew)
         results = {}
         for key, future in pending.items():
             try:
                 results[key] = future.result()
-            except (SimulationError, MeasureError, CharacterisationError, ValueError) as error:
+            except FAILURES as error:
                 failures.append("%s: %s" % ("/".join(map(str, key)), error))
     if failures:
         raise CharacterisationError("%d measurements failed:\n  %s" % (len(failures), "\n  ".join(failures)))
-    return {cell: assemble(make_plan(cell, corner_name, thresholds), results, cell, chosen) for cell in cells}
+    return {(s.cell, s.corner): assemble(make_plan(s), results, (s.cell, s.corner), chosen) for s in settings}
 
 
 def slowest_side(rows, key):
@@ -267,8 +443,8 @@ def slowest_side(rows, key):
     return totals.index(measure.slowest(totals))
 
 
-def assemble(plan, results, cell, chosen):
-    """Gather the figures of one cell, with each arc's tables from its slowest side state."""
+def assemble(plan, results, name, chosen):
+    """Gather the figures of one cell at one corner, with each arc's tables from its slowest side."""
     figures = {"arcs": [], "pins": {}, "leakage": [], "constraints": [], "widths": []}
     passive = {}
 
@@ -276,6 +452,7 @@ def assemble(plan, results, cell, chosen):
     for key, related, out, edges, timing_type, sense, when, sides in plan.arcs():
         arc = {"key": key, "related": related, "out": out, "type": timing_type, "sense": sense,
                "when": when, "tables": {}}
+        side = chosen[name + (key,)]
         for rising in edges:
             word = "rise" if rising else "fall"
             for quantity in ("delay_ns", "slew_ns", "energy_pj"):
@@ -283,22 +460,21 @@ def assemble(plan, results, cell, chosen):
                 for i in range(len(SLEWS_NS)):
                     row = []
                     for k in range(len(LOADS_PF)):
-                        events = results[(cell, "arc", key, chosen[(cell, key)], i)][k]
+                        events = results[name + ("arc", key, side, i)][k]
                         row.append(measure.slowest([e[quantity] for e in events
                                                     if e["key"] == key and e["out_rising"] == rising]))
                     table.append(row)
                 arc["tables"][(quantity, word)] = table
         figures["arcs"].append(arc)
-        for n in [chosen[(cell, key)]]:
-            for i in range(len(SLEWS_NS)):
-                for events in results[(cell, "arc", key, n, i)]:
-                    for e in events:
-                        if "delay_ns" not in e:
-                            passive.setdefault((e["key"], False), {}).setdefault(i, []).append(e)
+        for i in range(len(SLEWS_NS)):
+            for events in results[name + ("arc", key, side, i)]:
+                for e in events:
+                    if "delay_ns" not in e:
+                        passive.setdefault((e["key"], False), {}).setdefault(i, []).append(e)
 
     # input edges that switch no output
     for i in range(len(SLEWS_NS)):
-        for e in results[(cell, "pins", i)]:
+        for e in results[name + ("pins", i)]:
             passive.setdefault((e["key"], e["rising"]), {}).setdefault(i, []).append(e)
     for (key, rising), by_slew in passive.items():
         if sorted(by_slew) != list(range(len(SLEWS_NS))):
@@ -311,18 +487,37 @@ def assemble(plan, results, cell, chosen):
 
     # leakage and constraints
     for n, state in enumerate(plan.leakage_states()):
-        figures["leakage"].append((state, results[(cell, "leak", n)]))
+        figures["leakage"].append((state, results[name + ("leak", n)]))
     for pin, related, kind, groups in plan.constraints():
         entry = {"pin": pin, "related": related, "type": kind, "tables": {}}
         for direction, sides in groups:
-            entry["tables"][direction] = [[results[(cell, "constraint", pin, related, kind, direction, i, j)]
-                                           for j in range(len(CONSTRAINT_SLEWS_NS))]
-                                          for i in range(len(CONSTRAINT_SLEWS_NS))]
+            entry["tables"][direction] = results[name + ("constraint", pin, related, kind, direction)]
         figures["constraints"].append(entry)
     for pin, groups in plan.widths():
         entry = {"pin": pin, "tables": {}}
         for direction, sides in groups:
-            entry["tables"][direction] = [results[(cell, "width", pin, direction, i)]
-                                          for i in range(len(WIDTH_SLEWS_NS))]
+            entry["tables"][direction] = results[name + ("width", pin, direction)]
         figures["widths"].append(entry)
     return figures
+
+
+def usage(work):
+    """ngspice runs, transients, processes started and CPU seconds under work, by (cell, corner)."""
+    totals = {}
+    for path in sorted(Path(work).glob("*/*/**/usage.txt")):
+        corner, cell = path.relative_to(work).parts[:2]
+        figures = {}
+        for line in path.read_text().splitlines():
+            words = line.split()
+            try:
+                name, value = words
+                figures[name] = float(value)
+            except ValueError:
+                raise CharacterisationError("%s has an unparsed line: %r" % (path, line)) from None
+        if sorted(figures) != ["cpu_s", "processes", "transients"]:
+            raise CharacterisationError("%s lacks a figure" % path)
+        entry = totals.setdefault((cell, corner), {"runs": 0, "transients": 0, "processes": 0, "cpu_s": 0.0})
+        entry["runs"] += 1
+        for name, value in figures.items():
+            entry[name] += value
+    return totals

@@ -103,14 +103,6 @@ def _state_when(state):
     return "&".join(("" if level else "!") + pin for pin, level in state.items())
 
 
-PASSIVE = {
-    "dh_hitlatch": [("HIT", "P", "HIT", "HIT"), ("HIT", "!P", None, "HIT"), ("CLR", "!P", "CLR", "CLR")],
-    "dh_cntbit": [("CNT", "SHIFT", "CNT/SHIFT", "CNT/SHIFT"), ("CNT", "!SHIFT", None, "CNT/!SHIFT"),
-                  ("SCK", "!SHIFT", "SCK/!SHIFT", "SCK/!SHIFT"), ("SCK", "SHIFT", None, "SCK/SHIFT"),
-                  ("SI", None, "SI", "SI"), ("SHIFT", None, "SHIFT", "SHIFT")],
-}
-
-
 def write_library(corner_name, header, cells, plans, figures, widths, generator):
     corner = CORNERS[corner_name]
     name = "tessel_%s" % corner_name
@@ -158,7 +150,7 @@ def write_library(corner_name, header, cells, plans, figures, widths, generator)
         "    variable_1 : input_transition_time;",
         '    index_1 ("%s");' % _numbers(SLEWS_NS),
         "  }",
-        "  lu_table_template (constraint_template_2x2) {",
+        "  lu_table_template (constraint_template_4x4) {",
         "    variable_1 : constrained_pin_transition;",
         "    variable_2 : related_pin_transition;",
         '    index_1 ("%s");' % _numbers(CONSTRAINT_SLEWS_NS),
@@ -248,11 +240,11 @@ def cell_text(cell, plan, figures, width):
                 continue
             lines += ["      timing () {", '        related_pin : "%s";' % entry["related"],
                       "        timing_type : %s;" % entry["type"]]
-            when = getattr(plan, "constraint_when", {}).get((pin, entry["related"]))
+            when = plan.constraint_when.get((pin, entry["related"]))
             if when:
                 lines += ['        when : "%s";' % when, '        sdf_cond : "%s";' % _condition(when)]
             for direction, table in entry["tables"].items():
-                _table(lines, 8, direction, "constraint_template_2x2", table, CONSTRAINT_SLEWS_NS, CONSTRAINT_SLEWS_NS)
+                _table(lines, 8, direction, "constraint_template_4x4", table, CONSTRAINT_SLEWS_NS, CONSTRAINT_SLEWS_NS)
             lines.append("      }")
         for entry in figures["widths"]:
             if entry["pin"] != pin:
@@ -261,7 +253,7 @@ def cell_text(cell, plan, figures, width):
             for direction, table in entry["tables"].items():
                 _table(lines, 8, direction, "width_template_3", table, WIDTH_SLEWS_NS)
             lines.append("      }")
-        for owner, when, rise_key, fall_key in PASSIVE[cell]:
+        for owner, when, rise_key, fall_key in plan.passive:
             if owner != pin:
                 continue
             lines.append("      internal_power () {")

@@ -1,19 +1,28 @@
-"""ngspice runs: one process with one thread per run, each in its own folder."""
+"""ngspice runs: a persistent one-thread ngspice per worker and circuit, in the worker's own folder."""
+import atexit
+import multiprocessing.util
 import os
 import re
+import selectors
 import shutil
 import subprocess
+from collections import OrderedDict
 from dataclasses import dataclass, field
+from itertools import count
 from pathlib import Path
 
 import numpy as np
 
 SPICEINIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
-RUN_TIMEOUT_S = 600
+REPLY_TIMEOUT_S = 600
 SEED = 1
+SESSIONS_PER_WORKER = 8
+RELTOL = 1e-3
+TRTOL = 7.0
 
 ERROR_LINE = re.compile(r"^\s*(error|fatal)\b|timestep too small|singular matrix|no such vector|"
-                        r"could not find|unknown (device|model|subckt)|simulation\(s\) aborted",
+                        r"could not find|unknown (device|model|subckt)|simulation\(s\) aborted|"
+                        r"is not available|no such device",
                         re.IGNORECASE)
 
 
@@ -37,13 +46,19 @@ CORNERS = {
 
 @dataclass
 class Case:
-    """One transient: piecewise-linear inputs in seconds and volts, loads in farads."""
+    """One transient: piecewise-linear inputs in seconds and volts, loads in farads.
+
+    max_step caps ngspice's internal step; None keeps ngspice's default, the print step.
+    reltol and trtol are set again for every case, so a case never inherits the one before."""
     waves: dict
     loads: dict
     tstop: float
     tstep: float = 10e-12
     info: dict = field(default_factory=dict)
     gear: bool = False
+    max_step: float = None
+    reltol: float = RELTOL
+    trtol: float = TRTOL
 
 
 def subcircuit_ports(netlist, cell):
@@ -56,78 +71,71 @@ def subcircuit_ports(netlist, cell):
     raise SimulationError("%s holds no subcircuit %s" % (netlist, cell))
 
 
-def _param(pin, kind, k):
-    return "p_%s_%s%d" % (pin.lower(), kind, k)
-
-
-def write_deck(folder, netlist, cell, ports, corner, cases, outputs):
-    """Write deck.sp for the cases; every case must give each input the same number of points."""
-    first = cases[0]
-    inputs = sorted(first.waves)
+def _check_cases(cases, inputs, ports, outputs):
     for case in cases:
         if sorted(case.waves) != inputs:
             raise SimulationError("cases of one run drive different inputs")
         for pin in inputs:
-            if len(case.waves[pin]) != len(first.waves[pin]):
-                raise SimulationError("cases of one run give %s different point counts" % pin)
             times = [t for t, _ in case.waves[pin]]
             if any(b <= a for a, b in zip(times, times[1:])):
                 raise SimulationError("points of %s are not in time order" % pin)
+        if case.gear != cases[0].gear:
+            raise SimulationError("cases of one run ask for different integration methods")
     missing = [p for p in ports if p not in inputs and p not in outputs and p not in ("VDD", "VSS")]
     if missing:
         raise SimulationError("ports with no source or load: %s" % " ".join(missing))
 
+
+def circuit_text(netlist, cell, ports, corner, inputs, outputs, gear):
+    """The circuit that a session loads once; every case alters its sources and loads."""
     lines = ["* tessel characterisation of %s at %s" % (cell, corner.name),
              ".lib cornerMOSlv.lib %s" % corner.models,
              ".include %s" % Path(netlist).resolve(),
              ".temp %g" % corner.temp,
-             ".option num_threads=1"]
-    if any(case.gear for case in cases):
+             ".option num_threads=1 noinit noopiter"]
+    if gear:
         # Trapezoidal integration rings on the supply current of a quiet cell, so the long
         # leakage runs use Gear integration.
-        if not all(case.gear for case in cases):
-            raise SimulationError("cases of one run ask for different integration methods")
         lines.append(".option method=gear")
-    params = []
-    for pin in inputs:
-        for k, (t, v) in enumerate(first.waves[pin]):
-            params.append("%s=%.6g %s=%.6g" % (_param(pin, "t", k), t, _param(pin, "v", k), v))
-    for pin in outputs:
-        params.append("cl_%s=%.6g" % (pin.lower(), first.loads.get(pin, 0.0)))
-    for item in params:
-        lines.append(".param " + item)
     lines.append("vvdd VDD 0 %g" % corner.vdd)
     lines.append("vvss VSS 0 0")
     for pin in inputs:
-        points = " ".join("{%s} {%s}" % (_param(pin, "t", k), _param(pin, "v", k))
-                          for k in range(len(first.waves[pin])))
-        lines.append("v%s %s 0 pwl(%s)" % (pin.lower(), pin, points))
+        lines.append("v%s %s 0 pwl(0 0)" % (pin.lower(), pin))
     for pin in outputs:
-        lines.append("c%s %s 0 {cl_%s}" % (pin.lower(), pin, pin.lower()))
+        lines.append("c%s %s 0 0" % (pin.lower(), pin))
     lines.append("xdut %s %s" % (" ".join(ports), cell))
+    return lines
 
-    vectors = ["v(%s)" % p.lower() for p in inputs + list(outputs)]
-    vectors += ["i(vvdd)"] + ["i(v%s)" % p.lower() for p in inputs]
-    lines += [".control", "set rndseed=%d" % SEED, "set wr_singlescale", "set wr_vecnames"]
-    for n, case in enumerate(cases):
-        for pin in inputs:
-            for k, (t, v) in enumerate(case.waves[pin]):
-                lines.append("alterparam %s=%.9g" % (_param(pin, "t", k), t))
-                lines.append("alterparam %s=%.6g" % (_param(pin, "v", k), v))
-        for pin in outputs:
-            lines.append("alterparam cl_%s=%.6g" % (pin.lower(), case.loads.get(pin, 0.0)))
-        lines.append("reset")
-        lines.append("tran %.4g %.6g" % (case.tstep, case.tstop))
-        lines.append("wrdata case%d.txt %s" % (n, " ".join(vectors)))
-        lines.append("destroy all")
-    lines += ["echo tessel run complete", "quit", ".endc", ".end", ""]
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    for old in folder.glob("case*.txt"):
-        old.unlink()
-    (folder / "deck.sp").write_text("\n".join(lines))
-    shutil.copyfile(SPICEINIT, folder / ".spiceinit")
-    return vectors
+
+def vector_names(inputs, outputs):
+    vectors = ["v(%s)" % p.lower() for p in list(inputs) + list(outputs)]
+    return vectors + ["i(vvdd)"] + ["i(v%s)" % p.lower() for p in inputs]
+
+
+def case_commands(case, n, folder, inputs, outputs):
+    """Control lines that simulate one case and write it to folder/caseN.txt."""
+    out = Path(folder).resolve() / ("case%d.txt" % n)
+    if re.search(r"\s", str(out)):
+        raise SimulationError("ngspice cannot write to a path with white space: %s" % out)
+    lines = []
+    for pin in inputs:
+        points = " ".join("%.9g %.6g" % (t, v) for t, v in case.waves[pin])
+        lines.append("alter @v%s[pwl] = [ %s ]" % (pin.lower(), points))
+    for pin in outputs:
+        lines.append("alter @c%s[capacitance] = %.6g" % (pin.lower(), case.loads.get(pin, 0.0)))
+    lines.append("option reltol=%g trtol=%g" % (case.reltol, case.trtol))
+    tran = "tran %.4g %.6g" % (case.tstep, case.tstop)
+    if case.max_step is not None:
+        tran += " 0 %.4g" % case.max_step
+    lines += [tran, "wrdata %s %s" % (out, " ".join(vector_names(inputs, outputs))), "destroy all"]
+    return lines
+
+
+def write_deck(folder, circuit, commands):
+    """A batch deck that repeats the run on its own: the session's circuit and the run's commands."""
+    lines = circuit + [".control", "set rndseed=%d" % SEED, "set wr_singlescale", "set wr_vecnames"]
+    lines += commands + ["quit", ".endc", ".end", ""]
+    Path(folder, "deck.sp").write_text("\n".join(lines))
 
 
 def read_waveform(path, vectors):
@@ -159,27 +167,145 @@ def check_log(text):
     for line in text.splitlines():
         if ERROR_LINE.search(line):
             raise SimulationError("ngspice: %s" % line.strip())
-    if "tessel run complete" not in text:
-        raise SimulationError("ngspice stopped before the end of its control block")
 
 
-def run(folder, netlist, cell, ports, corner, cases, outputs):
-    """Simulate the cases in one ngspice process and return one waveform dict per case."""
+class Session:
+    """One ngspice in pipe mode that holds a loaded circuit; commands go in and replies are read
+    up to an echoed mark. Loading the kit's models takes longer than a short transient, so a
+    search or a table reuses the loaded circuit."""
+
+    def __init__(self, folder, circuit):
+        self.folder = Path(folder)
+        self.folder.mkdir(parents=True, exist_ok=True)
+        self.circuit = circuit
+        (self.folder / "circuit.sp").write_text("\n".join(circuit + [".end", ""]))
+        shutil.copyfile(SPICEINIT, self.folder / ".spiceinit")
+        env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
+        self.process = subprocess.Popen(["ngspice", "-p", "circuit.sp"], cwd=self.folder, env=env,
+                                        stdin=subprocess.PIPE, stdout=subprocess.PIPE,
+                                        stderr=subprocess.STDOUT, text=True)
+        self.marks = 0
+        self.buffer = ""
+        log = self.send(["set rndseed=%d" % SEED, "set wr_singlescale", "set wr_vecnames"])
+        (self.folder / "load.log").write_text(log)
+        check_log(log)
+
+    def send(self, commands):
+        """Send commands and return everything ngspice printed until the echoed mark."""
+        self.marks += 1
+        mark = "tessel-mark-%d" % self.marks
+        try:
+            self.process.stdin.write("\n".join(commands + ["echo " + mark, ""]))
+            self.process.stdin.flush()
+        except (BrokenPipeError, OSError):
+            raise SimulationError("ngspice in %s has stopped" % self.folder) from None
+        selector = selectors.DefaultSelector()
+        selector.register(self.process.stdout, selectors.EVENT_READ)
+        chunks = []
+        try:
+            while True:
+                lines = self.buffer.split("\n")
+                for k, line in enumerate(lines[:-1]):
+                    if line.strip() == mark:
+                        chunks.append("\n".join(lines[:k]))
+                        self.buffer = "\n".join(lines[k + 1:])
+                        return "\n".join(chunks)
+                if not selector.select(REPLY_TIMEOUT_S):
+                    self.close()
+                    raise SimulationError("ngspice gave no reply in %d s in %s" % (REPLY_TIMEOUT_S, self.folder))
+                data = os.read(self.process.stdout.fileno(), 65536).decode(errors="replace")
+                if not data:
+                    self.close()
+                    raise SimulationError("ngspice in %s stopped: %s" % (self.folder, self.buffer[-2000:]))
+                self.buffer += data
+        finally:
+            selector.close()
+
+    def cpu_seconds(self):
+        """User plus system time of the ngspice process so far."""
+        try:
+            fields = Path("/proc/%d/stat" % self.process.pid).read_text().rsplit(")", 1)[1].split()
+        except OSError:
+            return 0.0
+        return (int(fields[11]) + int(fields[12])) / os.sysconf("SC_CLK_TCK")
+
+    def alive(self):
+        return self.process.poll() is None
+
+    def close(self):
+        if self.process.poll() is None:
+            try:
+                self.process.stdin.write("quit\n")
+                self.process.stdin.flush()
+                self.process.wait(timeout=10)
+            except (OSError, subprocess.TimeoutExpired):
+                self.process.kill()
+                self.process.wait()
+
+
+_sessions = OrderedDict()
+_started = count()
+_finalizer = []
+
+
+def session(root, circuit):
+    """This worker's session for a circuit, started on first use; the least recently used closes."""
+    key = "\n".join(circuit)
+    found = _sessions.get(key)
+    if found is not None and found.alive():
+        _sessions.move_to_end(key)
+        return found, False
+    if found is not None:
+        del _sessions[key]
+    while len(_sessions) >= SESSIONS_PER_WORKER:
+        _, old = _sessions.popitem(last=False)
+        old.close()
+    if not _finalizer:
+        # A pool worker ends through multiprocessing's finalizers, not atexit, and its ngspice
+        # must be waited for, so that its CPU time counts to the process that started the pool.
+        _finalizer.append(multiprocessing.util.Finalize(None, close_sessions, exitpriority=10))
+        atexit.register(close_sessions)
+    folder = Path(root) / ("worker%d-%d" % (os.getpid(), next(_started)))
+    started = Session(folder, circuit)
+    _sessions[key] = started
+    return started, True
+
+
+def close_sessions():
+    while _sessions:
+        _, old = _sessions.popitem()
+        old.close()
+
+
+def run(folder, netlist, cell, ports, corner, cases, outputs, sessions="build/char/sessions"):
+    """Simulate the cases in this worker's ngspice for the circuit and return one waveform dict
+    per case. The folder gets the run's own deck, its log and its usage."""
     if not cases:
         raise SimulationError("a run needs at least one case")
-    vectors = write_deck(folder, netlist, cell, ports, corner, cases, outputs)
-    env = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-    try:
-        done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, env=env,
-                              capture_output=True, text=True, timeout=RUN_TIMEOUT_S)
-    except subprocess.TimeoutExpired:
-        raise SimulationError("ngspice timed out in %s" % folder) from None
-    log = done.stdout + done.stderr
-    Path(folder, "run.log").write_text(log)
-    if done.returncode != 0:
-        raise SimulationError("ngspice exited with %d in %s" % (done.returncode, folder))
+    inputs = sorted(cases[0].waves)
+    _check_cases(cases, inputs, ports, outputs)
+    circuit = circuit_text(netlist, cell, ports, corner, inputs, outputs, cases[0].gear)
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    for old in folder.glob("case*.txt"):
+        old.unlink()
+    commands = []
+    for n, case in enumerate(cases):
+        commands += case_commands(case, n, folder, inputs, outputs)
+    write_deck(folder, circuit, commands)
+
+    before = 0.0
+    ngspice, started = session(sessions, circuit)
+    if not started:
+        before = ngspice.cpu_seconds()
+    log = ngspice.send(commands)
+    cpu = ngspice.cpu_seconds() - before
+    (folder / "run.log").write_text(log)
+    (folder / "usage.txt").write_text("transients %d\nprocesses %d\ncpu_s %.3f\n"
+                                      % (len(cases), int(started), cpu))
     try:
         check_log(log)
     except SimulationError as error:
         raise SimulationError("%s in %s" % (error, folder)) from None
-    return [read_waveform(Path(folder, "case%d.txt" % n), vectors) for n in range(len(cases))]
+    vectors = vector_names(inputs, outputs)
+    return [read_waveform(folder / ("case%d.txt" % n), vectors) for n in range(len(cases))]

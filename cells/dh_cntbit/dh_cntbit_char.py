@@ -1,184 +1,8 @@
-"""Stimulus plans of dh_hitlatch and dh_cntbit: arcs, pins, leakage states and constraints."""
+"""Characterisation description of dh_cntbit: arcs, side states, constraint and width pins, leakage states."""
 from itertools import product
 
-from .stimulus import Drive
+from tessel.characterise.plan import QUIET_NS, Plan
 
-QUIET_NS = 0.4
-LEAKAGE_SETTLE_NS = 3000.0
-LEAKAGE_WINDOW_NS = 500.0
-
-
-class Plan:
-    """Times scale with pace, which is longer at the slow corner."""
-
-    def __init__(self, vdd, thresholds, pace):
-        self.vdd = vdd
-        self.thresholds = thresholds
-        self.pace = pace
-
-    def drive(self, **levels):
-        return Drive(self.vdd, self.thresholds, levels)
-
-    def step_ps(self, load_pf):
-        """Time step that resolves the output edge: about an eighth of its expected slew."""
-        return min(25.0, max(5.0, (20.0 + 4000.0 * load_pf) / 8))
-
-    def settle(self, load_pf):
-        return self.pace * (0.8 + 12.0 * load_pf)
-
-    def _leakage(self, d, t, expect):
-        """Hold the state long enough for the slow tail of the supply current to settle."""
-        end = t + LEAKAGE_SETTLE_NS
-        case = d.case({pin: 0.0 for pin in expect}, end, 1000.0,
-                      {"leak_window": (end - LEAKAGE_WINDOW_NS, end), "expect": expect})
-        case.gear = True
-        return case
-
-    def event(self, d, pin, t50, slew, load_pf, out=None, out_rising=None, key=None):
-        """Apply one measured edge and return its record and the time when the cell has settled."""
-        full = d.full(slew)
-        rising = d.level[pin] == 0
-        d.edge(pin, t50, slew)
-        end = t50 + full / 2 + self.settle(load_pf)
-        record = {"pin": pin, "rising": rising, "t50": t50, "start": t50 - full / 2,
-                  "end": end, "out": out, "out_rising": out_rising, "key": key}
-        return record, end
-
-
-# dh_hitlatch: HIT CLR P
-
-class HitLatch(Plan):
-    cell = "dh_hitlatch"
-    inputs = ["HIT", "CLR"]
-    outputs = ["P"]
-    clocks = ["HIT"]
-    function = {"P": "IQ"}
-    ff = {"clocked_on": "HIT", "next_state": "1", "clear": "CLR"}
-
-    def _cleared(self, d, t):
-        d.edge("CLR", t)
-        d.edge("CLR", t + self.pace)
-        return t + 2 * self.pace
-
-    def arcs(self):
-        """Delay arcs: (key, related pin, output, output rising, timing type, sense, when, sides)."""
-        return [
-            ("hit_p", "HIT", "P", [True], "rising_edge", "non_unate", None, [None]),
-            ("clr_p", "CLR", "P", [False], "clear", "negative_unate", None, [0, 1]),
-        ]
-
-    def arc_case(self, key, side, slew, load):
-        p = self.pace
-        if key == "hit_p":
-            d = self.drive(HIT=0, CLR=0)
-            t = self._cleared(d, 0.3)
-            full = d.full(slew)
-            rec, end = self.event(d, "HIT", t + full / 2 + QUIET_NS, slew, load, "P", True, "hit_p")
-            return d.case({"P": load}, end, self.step_ps(load), {"events": [rec], "expect": {"P": 1}})
-        if key == "clr_p":
-            d = self.drive(HIT=0, CLR=0)
-            t = self._cleared(d, 0.3)
-            d.edge("HIT", t)
-            d.set("HIT", side, t + p)
-            t += 2 * p
-            full = d.full(slew)
-            rec, end = self.event(d, "CLR", t + full / 2 + QUIET_NS, slew, load, "P", False, "clr_p")
-            return d.case({"P": load}, end, self.step_ps(load), {"events": [rec], "expect": {"P": 0}})
-        raise KeyError(key)
-
-    def pin_cases(self, slew):
-        """Input edges that switch no output: their energy and charge."""
-        p = self.pace
-        cases = []
-        d = self.drive(HIT=0, CLR=0)
-        t = self._cleared(d, 0.3)
-        d.edge("HIT", t)
-        d.edge("HIT", t + p)
-        t += 2 * p
-        full = d.full(slew)
-        first, end = self.event(d, "HIT", t + full / 2 + QUIET_NS, slew, 0.0, key="HIT")
-        second, end = self.event(d, "HIT", end + full / 2 + QUIET_NS, slew, 0.0, key="HIT")
-        cases.append(d.case({"P": 0.0}, end, 5.0, {"events": [first, second], "expect": {"P": 1}}))
-        d = self.drive(HIT=0, CLR=0)
-        t = self._cleared(d, 0.3)
-        first, end = self.event(d, "CLR", t + full / 2 + QUIET_NS, slew, 0.0, key="CLR")
-        second, end = self.event(d, "CLR", end + full / 2 + QUIET_NS, slew, 0.0, key="CLR")
-        cases.append(d.case({"P": 0.0}, end, 5.0, {"events": [first, second], "expect": {"P": 0}}))
-        return cases
-
-    def leakage_states(self):
-        return [dict(HIT=h, CLR=c, P=q) for h, c, q in product([0, 1], [0, 1], [0, 1]) if not (c and q)]
-
-    def leakage_case(self, state):
-        p = self.pace
-        d = self.drive(HIT=0, CLR=0)
-        t = 0.3
-        if state["CLR"]:
-            d.set("HIT", state["HIT"], t)
-            d.edge("CLR", t + p)
-            t += 2 * p
-        elif state["P"]:
-            t = self._cleared(d, t)
-            d.edge("HIT", t)
-            d.set("HIT", state["HIT"], t + p)
-            t += 2 * p
-        else:
-            d.set("HIT", state["HIT"], t)
-            t = self._cleared(d, t + p)
-        return self._leakage(d, t, {"P": state["P"]})
-
-    def constraints(self):
-        """(pin, related, timing type, [(constraint kind, expected output, sides)])."""
-        return [
-            ("CLR", "HIT", "recovery_rising", [("fall_constraint", [None])]),
-            ("CLR", "HIT", "removal_rising", [("fall_constraint", [None])]),
-        ]
-
-    def widths(self):
-        """(pin, [(constraint kind, sides)]) for min_pulse_width."""
-        return [("HIT", [("rise_constraint", [None]), ("fall_constraint", [None])]),
-                ("CLR", [("rise_constraint", [0, 1])])]
-
-    def constraint_case(self, pin, related, kind, direction, side, x, span, con_slew, rel_slew):
-        lo, hi = span
-        d = self.drive(HIT=0, CLR=1)
-        fc, fr = d.full(con_slew), d.full(rel_slew)
-        if kind == "recovery_rising":
-            tc = 0.3 + hi + fc / 2 + fr / 2
-            d.edge("CLR", tc - x, con_slew)
-            d.edge("HIT", tc, rel_slew)
-            end = max(tc + fr / 2, tc - x + fc / 2) + 1.5 * self.pace
-            return d.case({"P": 0.0}, end, 10.0, {"expect": {"P": 1}})
-        if kind == "removal_rising":
-            tc = 0.3 - lo + fc / 2 + fr / 2
-            d.edge("HIT", tc, rel_slew)
-            d.edge("CLR", tc + x, con_slew)
-            end = max(tc + fr / 2, tc + x + fc / 2) + 1.5 * self.pace
-            return d.case({"P": 0.0}, end, 10.0, {"expect": {"P": 0}})
-        raise KeyError(kind)
-
-    def width_case(self, pin, direction, side, x, slew):
-        p = self.pace
-        d = self.drive(HIT=0, CLR=0)
-        full = d.full(slew)
-        if pin == "HIT" and direction == "rise_constraint":
-            t = self._cleared(d, 0.3)
-            expect = 1
-        elif pin == "HIT":
-            d.edge("HIT", 0.3)
-            t = self._cleared(d, 0.3 + p)
-            expect = 1
-        else:
-            t = self._cleared(d, 0.3)
-            d.edge("HIT", t)
-            d.set("HIT", side, t + p)
-            t += 2 * p
-            expect = 0
-        end = d.pulse(pin, t + full / 2 + QUIET_NS, x, slew) + 1.5 * p
-        return d.case({"P": 0.0}, end, 10.0, {"expect": {"P": expect}})
-
-
-# dh_cntbit: CNT SI SCK SHIFT Q
 
 class CountBit(Plan):
     cell = "dh_cntbit"
@@ -187,6 +11,10 @@ class CountBit(Plan):
     clocks = ["CNT", "SCK"]
     function = {"Q": "IQ"}
     ff = {"clocked_on": "(SHIFT&SCK)|(!SHIFT&CNT)", "next_state": "(SHIFT&SI)|(!SHIFT&IQN)"}
+    # input edges that switch no output: (pin, when, rise key, fall key)
+    passive = [("CNT", "SHIFT", "CNT/SHIFT", "CNT/SHIFT"), ("CNT", "!SHIFT", None, "CNT/!SHIFT"),
+               ("SCK", "!SHIFT", "SCK/!SHIFT", "SCK/!SHIFT"), ("SCK", "SHIFT", None, "SCK/SHIFT"),
+               ("SI", None, "SI", "SI"), ("SHIFT", None, "SHIFT", "SHIFT")]
     constraint_when = {("SI", "SCK"): "SHIFT"}
 
     def _load(self, d, q, t):
@@ -433,4 +261,4 @@ class CountBit(Plan):
         return d.case({"Q": 0.0}, end, 10.0, {"expect": {"Q": expect}})
 
 
-PLANS = {"dh_hitlatch": HitLatch, "dh_cntbit": CountBit}
+PLAN = CountBit

@@ -1,0 +1,2 @@
+"""A description that names its plan class as a string."""
+PLAN = "HitLatch"

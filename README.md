@@ -18,7 +18,9 @@ On a fresh machine of the project's kind, from the repository's root:
     make                 # builds every view, signs the library off, prints signoff/pending
     bash .ci/run         # installs what the project uses and runs the tests (make test)
 
-`make test` builds every cell from source, extracts and characterises it, runs pytest and then `signoff run signoff/tessel.toml`, and ends by printing `signoff/pending`. `make commit-views` copies rebuilt LEF and Liberty over the committed views in lef/ and lib/, which signoff compares with the rebuilt ones.
+`make test` builds every cell from source, extracts and characterises it, checks the constraints between Liberty's grid points (`make between`), runs pytest and then `signoff run signoff/tessel.toml`, and ends by printing `signoff/pending`. `make commit-views` copies rebuilt LEF and Liberty over the committed views in lef/ and lib/, which signoff compares with the rebuilt ones.
+
+Two more targets are for developers and are not part of the tests. `make bench-char` characterises every cell afresh in build/bench-char and prints, for each cell and corner, the ngspice runs, transients and processes and their CPU seconds. `make compare-char` repeats one constraint and one pulse width of each cell with the earlier full-range bisection and compares them with the Liberty that `make lib` wrote.
 
 ## Tools
 
@@ -35,9 +37,9 @@ On a fresh machine of the project's kind, from the repository's root:
 
 | Folder | Contents |
 |---|---|
-| cells/CELL/ | the generator (CELL.rb), sizes (CELL.yaml), schematic template (CELL.spice.in) and Verilog model (CELL.v) |
+| cells/CELL/ | the generator (CELL.rb), sizes (CELL.yaml), schematic template (CELL.spice.in), Verilog model (CELL.v) and characterisation description (CELL_char.py) |
 | layout/ | the Ruby template, device and routing helpers |
-| tessel/ | template measurement, schematic writer, LEF writer, characteriser, specify writer |
+| tessel/ | template measurement, schematic writer, LEF writer, characteriser with its between-points check, specify writer |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | lef/, lib/ | committed LEF and Liberty views |
 | doc/ | the design review table, the template numbers and the comparison with the kit's cells |
