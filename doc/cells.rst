@@ -68,3 +68,157 @@ The shortest HIT pulse that dh_hitlatch takes is its min_pulse_width in the
 Liberty files, 370 ps high at the typical corner (``$width`` in the Verilog
 model). signoff's arcs check simulates the cell at that width and 30% short of
 it at both corners.
+
+Characterisation
+----------------
+
+``make lib`` characterises every cell at both corners on the netlist that
+``signoff extract`` writes. What is measured for a cell (its arcs with their
+``when`` conditions and side states, its constraint and pulse-width pins, its
+leakage states and the input sequence that prepares each state) is described in
+cells/CELL/CELL_char.py, a small module whose ``PLAN`` class builds on
+tessel/characterise/plan.py. The characteriser itself names no cell. Before any
+simulation it checks the description against the ports of the netlist, so a
+description that names a pin the cell lacks, or leaves a port without a
+direction, stops the run.
+
+Each worker of the process pool keeps one ngspice per circuit running in pipe
+mode, with one thread, in a folder of its own under build/char/sessions. Loading
+the kit's PSP models and expanding the netlist took about 0.45 s of every deck
+before, and a ``reset`` between cases about 0.15 s more. Now a case only alters
+the PWL sources and the load and runs ``tran``. Every run still writes a deck
+that repeats it in batch mode, its log and its usage, in its own folder, and a
+test checks that a case run after another one in a session gives the same
+waveform, point for point, as its deck run alone.
+
+Setup, hold, recovery and removal are bisected to 2 ps on the kit's 4 by 4
+grid (0.0186, 0.51636, 1.263 and 2.5074 ns on both axes). The first point of a
+table searches the whole range. A point with two neighbours in its row or
+column is seeded with the step between them repeated, within 25 ps, and a point
+with a left, an upper and an upper-left neighbour with their plane, within
+3 ps. A bracket whose ends do not fail and work moves past the wrong end and
+doubles, at most six times, and the search fails after that. The bisection runs
+on one side state, the one that failed last, and the other side states are
+simulated once at its answer. Pulse widths are bisected over the whole range at
+0.0186, 0.6408 and 2.5074 ns, because they grow too fast with the slew for a
+neighbour to seed them.
+
+A search asks only whether the cell ends in the expected state, so its
+transients leave ngspice's step free up to 100 ps and hold the truncation error
+tighter instead (reltol 1e-4, trtol 1). The PWL corners are breakpoints, so the
+input edges stay resolved. With ngspice's default tolerances and a 50 ps step
+the shortest HIT pulse of dh_hitlatch came out 6 to 8 ps longer than with a
+10 ps step, and at the typical corner the tighter setting gave the figure of a
+2 ps step, 203 ps. Delay arcs keep
+the print step as their largest step, because their output slews need the
+points. The edges of pins that switch no output take the search's setting, and
+leakage states a 10 ns step.
+
+The table gives the characterisation of both cells at both corners, each from
+``make clean; time make lib`` with 8 jobs on the same 8-core machine on
+2026-12-22. The earlier row is commit 489e833 (2 by 2 constraint tables and
+3-point width tables), the new row the commit that brings this table. Its
+ngspice figures are the sums of the runs' usage files, which ``make lib`` and
+``make bench-char`` print by cell and corner. The CPU time includes the layout,
+LEF and extraction, about half a minute.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Characteriser
+     - Constraint points
+     - ngspice processes
+     - Transients
+     - user plus system time of ``make lib``
+   * - earlier, 2 by 2
+     - 72
+     - 1,706
+     - 4,378
+     - 106.8 min (808 s on 8 cores)
+   * - now, 4 by 4
+     - 288
+     - 48
+     - 3,958
+     - 33.1 min (272 s on 8 cores)
+
+Of the 1,939 s of ngspice CPU in the new run, constraints take 961 s (2,437
+transients for 288 points), delay arcs 656 s (658 transients), pulse widths
+268 s (703 transients), leakage 31 s and the other input edges 24 s. The total
+is still over the plan's budget of 12 CPU-minutes, and signoff/pending keeps
+the row plan:budget:characterise with it. The arcs are the next target. Each
+of them is 7 transients held to a 5 to 25 ps step from start to end, the
+preparation of the state included. In the two-sided SI tables a point that its
+plane seeds costs 5 to 7 transients and a point of the first row or column 8 to
+18, and the four-sided SHIFT tables take about twice as many.
+
+``make compare-char`` repeats one constraint and one pulse width of each cell
+with the earlier method (the whole range, ngspice's step held at 10 ps and its
+default tolerances) at a grid point, and compares them with build/lib. The run
+that brings this table gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Cell, item
+     - Grid point (ns)
+     - Liberty (ns)
+     - Full range, 10 ps step (ns)
+   * - typ
+     - dh_cntbit, SI setup_rising rise
+     - 1.263 / 0.51636
+     - 0.3018
+     - 0.3017
+   * - typ
+     - dh_cntbit, SCK min_pulse_width high
+     - 0.6408
+     - 0.5230
+     - 0.5246
+   * - typ
+     - dh_hitlatch, CLR recovery_rising fall
+     - 1.263 / 0.51636
+     - -0.0170
+     - -0.0168
+   * - typ
+     - dh_hitlatch, HIT min_pulse_width high
+     - 0.6408
+     - 0.3680
+     - 0.3696
+   * - slow
+     - dh_cntbit, SI setup_rising rise
+     - 1.263 / 0.51636
+     - 0.4800
+     - 0.4806
+   * - slow
+     - dh_cntbit, SCK min_pulse_width high
+     - 0.6408
+     - 0.7319
+     - 0.7327
+   * - slow
+     - dh_hitlatch, CLR recovery_rising fall
+     - 1.263 / 0.51636
+     - -0.0199
+     - -0.0205
+   * - slow
+     - dh_hitlatch, HIT min_pulse_width high
+     - 0.6408
+     - 0.5223
+     - 0.5234
+
+The largest difference is 1.6 ps, within the 2 ps resolution of both searches.
+Both add the same 2 ps margin.
+
+Between the grid points the tables are checked by ``make between``, which CI
+runs after ``make lib``. It bisects every setup, hold, recovery and removal
+table at four slew pairs between its grid points (the middle of the first
+cell, the middles beside it along each index and the middle of the last cell),
+seeded from Liberty's bilinear interpolation, and compares the two. A point
+where Liberty asks for less than the cell needs, by more than the larger of
+10 ps and 5%, must stand in signoff/pending under its own ``between:`` key, and
+no such key may stand there without a miss. The run
+that brings this table found no miss among its 72 points. The most optimistic
+point was dh_cntbit's SHIFT setup_rising rise at 0.2675 and 0.8897 ns, typical
+corner, where Liberty asks for 23 ps less than the cell needs against an
+allowance of 29 ps. A check made outside this repository on the earlier 2 by 2
+tables had found dh_cntbit's SI setup to SCK 50 to 55 ps optimistic between
+their points.

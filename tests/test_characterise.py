@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 
 from tessel.characterise import measure, simulate
-from tessel.characterise.characterise import CharacterisationError, search
+from tessel.characterise.characterise import CharacterisationError
 from tessel.characterise.liberty import HeaderError, kit_header, read_header
 from tessel.characterise.measure import MeasureError
 from tessel.characterise.simulate import SimulationError
@@ -163,22 +163,6 @@ def test_settled_level_just_past_each_limit():
         measure.settled_level(time, np.array([0, 0.1 * 1.2 + 1e-6]), 1.2)
 
 
-def test_search_finds_the_boundary():
-    assert search(lambda x: x >= 0.1234, -1.0, 1.0, 0.001) == pytest.approx(0.1234, abs=0.001)
-
-
-def test_search_refuses_a_range_that_does_not_bracket():
-    with pytest.raises(CharacterisationError):
-        search(lambda x: True, -1.0, 1.0)
-    with pytest.raises(CharacterisationError):
-        search(lambda x: False, -1.0, 1.0)
-
-
-def test_search_stops_after_a_bounded_count():
-    with pytest.raises(CharacterisationError):
-        search(lambda x: x >= 0.5, 0.0, 1.0, 0.0)
-
-
 def test_integral_window_outside_the_run_fails():
     time = np.linspace(0, 1e-9, 11)
     with pytest.raises(MeasureError):
@@ -249,15 +233,22 @@ def test_header_garbled_fails():
 
 # one characterised delay against an independent deck
 
-@pytest.mark.slow
-def test_hitlatch_delay_matches_an_independent_deck(tmp_path):
+def hitlatch_setting(tmp_path):
+    """dh_hitlatch's schematic netlist at the typical corner, with its work under tmp_path."""
     from tessel.characterise import characterise
     from tessel.schematic import write
 
     root = Path(__file__).parent.parent
     netlist = write(root / "cells" / "dh_hitlatch", tmp_path)
-    setting = characterise.Setting("dh_hitlatch", "typ_1p20V_25C", str(netlist), THRESHOLDS,
-                                   str(root / "cells"), str(tmp_path))
+    return netlist, characterise.Setting("dh_hitlatch", "typ_1p20V_25C", str(netlist), THRESHOLDS,
+                                         str(root / "cells"), str(tmp_path))
+
+
+@pytest.mark.slow
+def test_hitlatch_delay_matches_an_independent_deck(tmp_path):
+    from tessel.characterise import characterise
+
+    netlist, setting = hitlatch_setting(tmp_path)
     rows = characterise.task_arc(setting, tmp_path / "arc", "hit_p", None, 0.0966)
     ours = rows[1][0]["delay_ns"]
 
@@ -295,12 +286,8 @@ def test_an_edge_inside_the_quiet_window_is_refused():
 def test_a_session_run_equals_its_own_batch_deck(tmp_path):
     # the same case after another one in a session, and alone in a fresh batch ngspice
     from tessel.characterise import characterise
-    from tessel.schematic import write
 
-    root = Path(__file__).parent.parent
-    netlist = write(root / "cells" / "dh_hitlatch", tmp_path)
-    setting = characterise.Setting("dh_hitlatch", "typ_1p20V_25C", str(netlist), THRESHOLDS,
-                                   str(root / "cells"), str(tmp_path))
+    _, setting = hitlatch_setting(tmp_path)
     plan = characterise.make_plan(setting)
     first = characterise.accurate(plan.width_case("HIT", "rise_constraint", None, 0.15, 0.0186),
                                   characterise.SEARCH_ACCURACY)

@@ -171,6 +171,12 @@ def test_sides_that_all_work_at_the_low_end_fail():
         search_sides(Sides([-5.0, -3.0]), [0, 1], -1.0, 1.0, order=[0, 1])
 
 
+def test_a_side_far_above_the_first_is_found_over_the_rest_of_the_range():
+    cell = Sides([0.10, 0.90])
+    answer = search_sides(cell, [0, 1], -1.0, 1.0, seed=0.10, half_width=0.003, order=[0, 1])
+    assert 0.90 <= answer <= 0.902
+
+
 def test_a_side_that_never_works_fails():
     cell = Sides([0.10, 5.0])
     with pytest.raises(CharacterisationError):

@@ -32,15 +32,15 @@ module dh_cntbit (CNT, SI, SCK, SHIFT, Q);
     if (SHIFT) (posedge SCK => (Q : SCK)) = (0.6377, 0.6694);
     if (SCK && ~CNT) (posedge SHIFT => (Q : SHIFT)) = (0.6096, 0.6458);
     if (CNT && ~SCK) (negedge SHIFT => (Q : SHIFT)) = (0.6921, 0.7250);
-    $width(posedge CNT, 0.4906);
+    $width(posedge CNT, 0.4909);
     $width(negedge CNT, 0.5693);
     $width(posedge SCK, 0.5230);
     $width(negedge SCK, 0.5262);
     // hold of posedge SHIFT against negedge SCK is -0.7108 in Liberty, which a lone $hold cannot hold
-    // setup of negedge SHIFT against posedge SCK is -0.8461 in Liberty, which a lone $setup cannot hold
-    $setup(posedge SHIFT, posedge SCK, 0.8152);
-    $setuphold(posedge SCK &&& SHIFT, negedge SI, -0.0121, 0.0309);
-    $setuphold(posedge SCK &&& SHIFT, posedge SI, 0.1711, -0.1474);
+    // setup of negedge SHIFT against posedge SCK is -0.8472 in Liberty, which a lone $setup cannot hold
+    $setup(posedge SHIFT, posedge SCK, 0.8163);
+    $setuphold(posedge SCK &&& SHIFT, negedge SI, -0.0118, 0.0309);
+    $setuphold(posedge SCK &&& SHIFT, posedge SI, 0.1720, -0.1474);
   endspecify
   // specify from Liberty: end
 endmodule

@@ -37,7 +37,6 @@ ARC_ACCURACY = {}
 LEAKAGE_ACCURACY = {"max_step": 10e-9}
 
 
-
 class CharacterisationError(RuntimeError):
     pass
 
@@ -247,10 +246,11 @@ def search_sides(works, sides, lo, hi, seed=None, half_width=SEED_HALF_WIDTH_NS,
 
     The bisection runs on one side state, the one that failed last, and the others are tried
     once at its answer. Where one fails there, its own boundary lies higher, so the search goes on
-    upward from that answer to the range's end on the failing side. A side that works over the
-    whole range stops at its low end and hands over in the same way. The answer lies within the
-    resolution of the highest boundary of the side states, as a bisection of all of them together
-    would, with about half the transients of a two-sided table."""
+    upward from that answer on the failing side, with a bracket that widens from the answer and
+    then, if need be, over the rest of the range. A side that works over the whole range stops at
+    its low end and hands over in the same way. The answer lies within the resolution of the
+    highest boundary of the side states, as a bisection of all of them together would, with about
+    half the transients of a two-sided table."""
     order = list(range(len(sides))) if order is None else order
     critical = order[0]
     try:
@@ -267,7 +267,12 @@ def search_sides(works, sides, lo, hi, seed=None, half_width=SEED_HALF_WIDTH_NS,
         order.remove(failed)
         order.insert(0, failed)
         critical = failed
-        answer = search(lambda x: works(critical, x), answer, hi)
+        start = answer
+        step = half_width or SEED_HALF_WIDTH_NS
+        try:
+            answer = search(lambda x: works(critical, x), start, hi, seed=min(hi, start + step), half_width=step)
+        except WideningError:
+            answer = search(lambda x: works(critical, x), start, hi)
     raise CharacterisationError("the side states kept moving the answer up")
 
 
