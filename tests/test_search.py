@@ -141,40 +141,23 @@ def test_sides_in_both_orders_give_the_highest_boundary(boundaries):
     assert order[0] == boundaries.index(0.16)
 
 
-def test_sides_seeded_on_the_lower_side_move_up():
-    cell = Sides([0.10, 0.16])
-    answer = search_sides(cell, [0, 1], -1.0, 1.0, seed=0.10, half_width=0.003, order=[0, 1])
-    assert 0.16 <= answer <= 0.162
-
-
-def test_sides_from_the_whole_range_move_up():
-    cell = Sides([0.10, 0.16])
-    answer = search_sides(cell, [0, 1], -1.0, 1.0, seed=None, half_width=None, order=[0, 1])
-    assert 0.16 <= answer <= 0.162
-
-
-@pytest.mark.parametrize("boundaries", [[-5.0, 0.16], [0.16, -5.0]])
-def test_a_side_that_works_over_the_whole_range_hands_over(boundaries):
-    cell = Sides(boundaries)
-    answer = search_sides(cell, [0, 1], -1.0, 1.0, order=[0, 1])
-    assert 0.16 <= answer <= 0.162
-
-
-def test_a_seed_far_from_the_first_side_searches_its_whole_range():
-    cell = Sides([-5.0, 0.16])
-    answer = search_sides(cell, [0, 1], -1.0, 1.0, seed=0.16, half_width=0.003, order=[0, 1])
-    assert 0.16 <= answer <= 0.162
+@pytest.mark.parametrize("boundaries, seed, half_width", [
+    ([0.10, 0.16], 0.10, 0.003),      # seeded on the lower side, which hands over
+    ([0.10, 0.16], None, None),       # the whole range
+    ([-5.0, 0.16], None, None),       # the first side works over the whole range
+    ([0.16, -5.0], None, None),       # the same in the other order
+    ([-5.0, 0.16], 0.16, 0.003),      # a seed far from the first side's boundary
+    ([0.10, 0.90], 0.10, 0.003),      # a second side far above, found over the rest of the range
+])
+def test_sides_end_at_the_highest_boundary(boundaries, seed, half_width):
+    answer = search_sides(Sides(boundaries), [0, 1], -1.0, 1.0, seed=seed, half_width=half_width, order=[0, 1])
+    highest = max(boundaries)
+    assert highest <= answer <= highest + 0.002
 
 
 def test_sides_that_all_work_at_the_low_end_fail():
     with pytest.raises(CharacterisationError):
         search_sides(Sides([-5.0, -3.0]), [0, 1], -1.0, 1.0, order=[0, 1])
-
-
-def test_a_side_far_above_the_first_is_found_over_the_rest_of_the_range():
-    cell = Sides([0.10, 0.90])
-    answer = search_sides(cell, [0, 1], -1.0, 1.0, seed=0.10, half_width=0.003, order=[0, 1])
-    assert 0.90 <= answer <= 0.902
 
 
 def test_a_side_that_never_works_fails():

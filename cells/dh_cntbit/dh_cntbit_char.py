@@ -31,6 +31,27 @@ class CountBit(Plan):
         d.edge("SHIFT", t)
         return t + self.pace
 
+    def _count_state(self, d, cnt, q):
+        """Count mode storing q, with CNT at cnt and SI at !q, ready for SHIFT to rise."""
+        p = self.pace
+        t = self._count_mode(d, q ^ cnt, 0.3)
+        d.set("CNT", cnt, t)
+        d.set("SI", 1 - q, t + p)
+        return t + 2 * p
+
+    def _shift_pair(self, d, t, slew, load, key, between):
+        """A SHIFT edge that raises Q, the pins of `between` one pace apart to make the state
+        again, and a SHIFT edge that lowers Q."""
+        p = self.pace
+        full = d.full(slew)
+        first, end = self.event(d, "SHIFT", t + full / 2 + QUIET_NS, slew, load, "Q", True, key)
+        t = end + p
+        for n, pin in enumerate(between):
+            d.edge(pin, t + n * p)
+        t += len(between) * p
+        second, end = self.event(d, "SHIFT", t + full / 2 + QUIET_NS, slew, load, "Q", False, key)
+        return d.case({"Q": load}, end, self.step_ps(load), {"events": [first, second], "expect": {"Q": 0}})
+
     def arcs(self):
         return [
             ("cnt_q", "CNT", "Q", [True, False], "rising_edge", "non_unate", "!SHIFT",
@@ -79,38 +100,14 @@ class CountBit(Plan):
             t = self._count_mode(d, 0, 0.3)
             d.set("SI", 1, t)
             d.edge("SCK", t + p)
-            t += 2 * p
-            full = d.full(slew)
-            rec, end = self.event(d, "SHIFT", t + full / 2 + QUIET_NS, slew, load, "Q", True, key)
-            events.append(rec)
-            t = end + p
-            d.edge("SCK", t)
-            d.edge("SHIFT", t + p)
-            d.edge("SI", t + 2 * p)
-            d.edge("SCK", t + 3 * p)
-            t += 4 * p
-            rec, end = self.event(d, "SHIFT", t + full / 2 + QUIET_NS, slew, load, "Q", False, key)
-            events.append(rec)
-            return d.case({"Q": load}, end, self.step_ps(load), {"events": events, "expect": {"Q": 0}})
+            return self._shift_pair(d, t + 2 * p, slew, load, key, ["SCK", "SHIFT", "SI", "SCK"])
         if key == "shift_fall_q":
             # SI is !Q at each SHIFT edge, so the bit changes whether the edge stores SI or !Q
             d = self.drive(CNT=0, SI=0, SCK=0, SHIFT=1)
             t = self._load(d, 0, 0.3)
             d.edge("SI", t)
             d.edge("CNT", t + p)
-            t += 2 * p
-            full = d.full(slew)
-            rec, end = self.event(d, "SHIFT", t + full / 2 + QUIET_NS, slew, load, "Q", True, key)
-            events.append(rec)
-            t = end + p
-            d.edge("CNT", t)
-            d.edge("SHIFT", t + p)
-            d.edge("CNT", t + 2 * p)
-            d.edge("SI", t + 3 * p)
-            t += 4 * p
-            rec, end = self.event(d, "SHIFT", t + full / 2 + QUIET_NS, slew, load, "Q", False, key)
-            events.append(rec)
-            return d.case({"Q": load}, end, self.step_ps(load), {"events": events, "expect": {"Q": 0}})
+            return self._shift_pair(d, t + 2 * p, slew, load, key, ["CNT", "SHIFT", "CNT", "SI"])
         raise KeyError(key)
 
     def pin_cases(self, slew):
@@ -198,10 +195,7 @@ class CountBit(Plan):
             cnt, q = side
             d = self.drive(CNT=0, SI=0, SCK=0, SHIFT=1)
             fc, fr = d.full(con_slew), d.full(rel_slew)
-            t = self._count_mode(d, q ^ cnt, 0.3)
-            d.set("CNT", cnt, t)
-            d.set("SI", 1 - q, t + p)
-            t += 2 * p
+            t = self._count_state(d, cnt, q)
             tc = t + 0.2 + hi + fc / 2 + fr / 2
             d.edge("SHIFT", tc - x, con_slew)
             d.edge("SCK", tc, rel_slew)
@@ -223,10 +217,7 @@ class CountBit(Plan):
             cnt, q = side
             d = self.drive(CNT=0, SI=0, SCK=0, SHIFT=1)
             fc, fr = d.full(con_slew), d.full(rel_slew)
-            t = self._count_mode(d, q ^ cnt, 0.3)
-            d.set("CNT", cnt, t)
-            d.set("SI", 1 - q, t + p)
-            t += 2 * p
+            t = self._count_state(d, cnt, q)
             high = 1.0 * p + fr + fc - lo
             tc = t + fr / 2 + high + fr / 2
             d.edge("SCK", tc - high, rel_slew)
