@@ -21,7 +21,7 @@ LEFS := $(CELLS:%=build/lef/%.lef) build/lef/tessel_site.lef
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 LIBS := $(CORNERS:%=build/lib/tessel_%.lib)
 
-.PHONY: all views template schematic gds lef extract lib between bench-char compare-char pytest signoff test pending clean
+.PHONY: all views template schematic gds lef extract lib between bench-char compare-char pixel pixel-kit pixel-kit-place pytest signoff test pending clean
 
 all: views signoff pending
 
@@ -80,17 +80,61 @@ compare-char: $(LIBS)
 	  --point dh_cntbit:SI:SCK:setup_rising:rise_constraint:2:1 --point dh_cntbit:SCK:rise_constraint:1 \
 	  --point dh_hitlatch:CLR:HIT:recovery_rising:fall_constraint:2:1 --point dh_hitlatch:HIT:rise_constraint:1
 
+# the pixel: placed and routed by ORFS beside the kit's cells, from a clean flow folder
+KIT_SPICE := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+PIXEL_ORFS := build/pixel/orfs
+PIXEL_RESULTS := $(PIXEL_ORFS)/results/ihp-sg13g2/pixel/base
+PIXEL := $(addprefix build/pixel/,6_final.odb 6_final.gds 6_final.def 6_final.v pixel.lef pixel.spice)
+ORFS := $(MAKE) --no-print-directory -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/blocks/pixel/config.mk \
+  WORK_HOME=$(CURDIR)/$(PIXEL_ORFS) TESSEL_ROOT=$(CURDIR) NUM_CORES=$(JOBS)
+
+pixel: $(PIXEL)
+
+$(PIXEL) &: $(wildcard blocks/pixel/*) $(GDS) $(LEFS) $(LIBS) $(SCHEMATICS) tessel/netlist.py
+	rm -rf $(PIXEL_ORFS)
+	$(ORFS) finish > build/pixel/flow.log 2>&1 || { tail -40 build/pixel/flow.log; exit 1; }
+	$(ORFS) generate_abstract >> build/pixel/flow.log 2>&1 || { tail -40 build/pixel/flow.log; exit 1; }
+	sed -n '/^Log /,/^Total /p' build/pixel/flow.log
+	cp $(PIXEL_RESULTS)/6_final.{odb,gds,def,v} $(PIXEL_RESULTS)/pixel.lef build/pixel/
+	$(PYTHON) -m tessel.netlist build/pixel/6_final.v --top pixel --ports "$(PIXEL_PORTS)" \
+	  --inline $(SCHEMATICS) --subckts $(KIT_SPICE) --drop 'sg13g2_fill_*' --out build/pixel/pixel.spice
+
+PIXEL_PORTS := HIT SHUTTER SI SCK SHIFT SO VDD VSS
+
+# pixel_kit: the pixel's function from the kit's cells, mapped by Yosys and written as SPICE
+PIXEL_KIT := build/pixel_kit/pixel_kit.v build/pixel_kit/pixel_kit.spice
+
+pixel-kit: $(PIXEL_KIT)
+
+$(PIXEL_KIT) &: blocks/pixel_kit/pixel_kit.v blocks/pixel_kit/synth.tcl tessel/netlist.py
+	mkdir -p build/pixel_kit
+	yosys -q -l build/pixel_kit/synth.log -c blocks/pixel_kit/synth.tcl -- build/pixel_kit
+	cat build/pixel_kit/stat.txt
+	$(PYTHON) -m tessel.netlist build/pixel_kit/pixel_kit.v --top pixel_kit --ports "$(PIXEL_PORTS)" \
+	  --subckts $(KIT_SPICE) --out build/pixel_kit/pixel_kit.spice
+
+# pixel_kit placed by ORFS, for its area beside the pixel's (a developer's step)
+PIXEL_KIT_ORFS := build/pixel_kit/orfs
+
+pixel-kit-place: $(PIXEL_KIT) blocks/pixel_kit/config.mk blocks/pixel_kit/constraint.sdc blocks/pixel_kit/pre_floorplan.tcl
+	rm -rf $(PIXEL_KIT_ORFS)
+	$(MAKE) --no-print-directory -C $(FLOW_HOME) DESIGN_CONFIG=$(CURDIR)/blocks/pixel_kit/config.mk \
+	  WORK_HOME=$(CURDIR)/$(PIXEL_KIT_ORFS) TESSEL_ROOT=$(CURDIR) NUM_CORES=$(JOBS) place \
+	  > build/pixel_kit/flow.log 2>&1 || { tail -40 build/pixel_kit/flow.log; exit 1; }
+	grep 'Design area' build/pixel_kit/flow.log | tail -1
+
 # copy the rebuilt views over the committed ones (a developer's step; CI compares them)
 commit-views: lef lib
 	cp $(LEFS) lef/
 	cp $(LIBS) lib/
 	$(PYTHON) -m tessel.specify $(CELLS)
 
-pytest: schematic gds
+pytest: schematic gds pixel
 	$(PYTHON) -m pytest -q
 
-signoff: views
+signoff: views pixel pixel-kit
 	signoff run signoff/tessel.toml
+	signoff run signoff/pixel.toml
 
 pending:
 	@echo "signoff/pending:"
@@ -102,8 +146,10 @@ test:
 	step() { local name=$$1; shift; local t0=$$(date +%s); "$$@" || status=1; echo "step $$name: $$(( $$(date +%s) - t0 )) s"; }
 	step views $(MAKE) --no-print-directory views
 	step between $(MAKE) --no-print-directory between
+	step pixel $(MAKE) --no-print-directory pixel pixel-kit
 	step pytest $(MAKE) --no-print-directory pytest
 	if [ $$status -eq 0 ]; then step signoff-tessel signoff run signoff/tessel.toml; fi
+	if [ $$status -eq 0 ]; then step signoff-pixel signoff run signoff/pixel.toml; fi
 	$(MAKE) --no-print-directory pending
 	exit $$status
 

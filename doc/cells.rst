@@ -26,13 +26,13 @@ table point of 96.6 ps input slew and 23.4 fF load. Both libraries use the same
      - Leakage typ / slow (nW)
    * - dh_cntbit, count clock CNT
      - 130.6
-     - 426 / 479
-     - 683 / 770
+     - 435 / 486
+     - 696 / 782
      - 0.53 / 2.89
    * - dh_cntbit, shift clock SCK
      - 130.6
-     - 438 / 491
-     - 702 / 791
+     - 446 / 498
+     - 715 / 803
      - 0.53 / 2.89
    * - sg13g2_dfrbp_1 plus two sg13g2_mux2_1
      - 88.9
@@ -41,8 +41,8 @@ table point of 96.6 ps input slew and 23.4 fF load. Both libraries use the same
      - 1.06 / 4.75
    * - dh_hitlatch, HIT to P
      - 83.5
-     - 418 / none
-     - 670 / none
+     - 414 / none
+     - 664 / none
      - 0.29 / 1.57
    * - sg13g2_dfrbpq_1
      - 49.0

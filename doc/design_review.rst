@@ -42,8 +42,9 @@ First review
      - serious
      - The pixel is built from the first row cells on, with kit cells in
        place of the later cells, and grows with each row cell.
-     - Not built yet. The routed check of tessel is pending until the pixel
-       issue routes dh_cntbit and dh_hitlatch beside kit cells.
+     - The pixel (blocks/pixel/, doc/pixel.rst) is routed by ORFS with
+       dh_hitlatch, eight dh_cntbit and kit cells, and tessel's routed check
+       passes on it in ``make test``.
    * - 4
      - Inside a ripple counter about half the bits have CNT high when counting
        stops, so each SHIFT change clocks bits through the clock mux.
@@ -52,8 +53,9 @@ First review
        zero-filling read-out, so SHIFT rises only while SCK is low and falls
        only while SCK and every CNT are low.
      - dh_cntbit is rising-edge with the clock mux inside (its Verilog model
-       keeps the mux and prints a warning when the rule is broken). The
-       read-out bench and the Q_N patch come with the pixel and are pending.
+       keeps the mux and prints a warning when the rule is broken). The pixel
+       is wired so, the read-out bench runs on the extracted pixel at every
+       corner, and the Q_N patch is a fault of signoff/pixel.toml.
    * - 5
      - CI does not fit 60 minutes on two cores.
      - serious
@@ -66,8 +68,10 @@ First review
        before CoreSite.
      - moderate
      - pdngen on the CoreSite rows only, and a block test of the routed DEF.
-     - Our site is named TesselDoubleSite, which sorts after CoreSite. The
-       rails test of the routed DEF comes with the pixel and is pending.
+     - Our site is named TesselDoubleSite, which sorts after CoreSite, and the
+       pixel's flow runs pdngen with the double-height rows taken away.
+       tests/test_rails.py checks the routed pixel's DEF and shows VDD on
+       ground rails for a site named AaDoubleSite without that step.
    * - 7
      - The headroom table left out the body effect, and at 300 mV the off
        clock transistor carries 5.3 to 5.5% of the tail.
@@ -106,8 +110,8 @@ Second review
 -------------
 
 These four cases came from reading the plan and the specification, with no
-simulation. None of the parts they concern is built yet, so none could be run.
-Each holds for the plan as written, and each stands in ``signoff/pending``
+simulation. None of the parts they concern was built then, so none could be
+run. Each holds for the plan as written, and each stands in ``signoff/pending``
 with the rule that the part must keep.
 
 .. list-table::
@@ -136,7 +140,8 @@ with the rule that the part must keep.
      - No port buffering on SLEEP, SLEEP_O, ISO and SO, and these nets are
        dont_touch. The routed netlist is checked so that inside the pixel only
        cells on VDDG drive them.
-     - Not built yet (pixel with dh_pswitch and dh_iso).
+     - Not built yet (dh_pswitch and dh_iso). The pixel's flow buffers SO at
+       its port for now, which is harmless while the pixel has one supply.
    * - 3
      - dh_cntbit has no reset and loses its state when the header cuts the
        rail. After a wake the bits come up at random (say 0x40), so three hits
@@ -145,7 +150,8 @@ with the rule that the part must keep.
      - A complete zero-filling read-out follows every wake before counting
        starts. The read-out bench adds a sleep and a wake from a non-zero
        state, and the pixel's model makes its bits unknown after sleep.
-     - Not built yet (pixel, read-out bench, dh_pswitch).
+     - The pixel and its read-out bench exist, with no sleep yet. The sleep
+       and wake part comes with dh_pswitch.
    * - 4
      - With dh_cntbit_ld as bit 0, loading a 1 raises bit 0's Q, which is the
        count clock of bit 1, so the carry ripples up and 0x00 becomes 0xFF.

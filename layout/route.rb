@@ -362,10 +362,13 @@ module Tessel
     end
 
     def reserve_grid(lower, upper)
-      # Metal2 stays clear above each labelled pin, so the block router can drop a via onto it.
+      # Metal2 stays clear above each labelled pin and one grid row either side, so the block
+      # router can drop a via onto the pin and leave on Metal2. With the via's spot alone, the
+      # pixel's detailed routing needed stubborn-tile iterations and six times the time.
       @netlist.ports.each do |port|
         next if SUPPLIES.include?(port) || @access[port].empty?
-        @router.block(Router::METAL2, *@access[port].first)
+        column, row = @access[port].first
+        (row - 1..row + 1).each { |r| @router.block(Router::METAL2, column, r) if r.between?(0, @rows - 1) }
       end
 
       @columns.times do |c|
