@@ -92,6 +92,7 @@ pixel: $(PIXEL)
 
 $(PIXEL) &: $(wildcard blocks/pixel/*) $(GDS) $(LEFS) $(LIBS) $(SCHEMATICS) tessel/netlist.py
 	rm -rf $(PIXEL_ORFS)
+	mkdir -p build/pixel
 	$(ORFS) finish > build/pixel/flow.log 2>&1 || { tail -40 build/pixel/flow.log; exit 1; }
 	$(ORFS) generate_abstract >> build/pixel/flow.log 2>&1 || { tail -40 build/pixel/flow.log; exit 1; }
 	sed -n '/^Log /,/^Total /p' build/pixel/flow.log
