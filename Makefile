@@ -9,9 +9,12 @@ export KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 PYTHON ?= python3
 KLAYOUT ?= klayout
 AUTORUN := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/pymacros/autorun.lym
+# The kit's PCell library writes preprocessed modules under one fixed name in the temp folder and
+# deletes them, so each generator run that loads it gets a temp folder of its own.
 JOBS ?= $(shell nproc)
 
 CELLS := dh_cntbit dh_hitlatch
+CML_CELLS := hlo_tff
 CORNERS := typ_1p20V_25C slow_1p08V_125C
 
 TEMPLATE := build/template/template.yaml
@@ -20,18 +23,22 @@ GDS := $(CELLS:%=build/gds/%.gds)
 LEFS := $(CELLS:%=build/lef/%.lef) build/lef/tessel_site.lef
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 LIBS := $(CORNERS:%=build/lib/tessel_%.lib)
+CML_SCHEMATICS := $(CML_CELLS:%=build/schematic/%.spice)
+CML_GDS := $(CML_CELLS:%=build/gds/%.gds)
+CML_LEFS := $(CML_CELLS:%=build/lef/%.lef)
+CML_EXTRACTED := $(CML_CELLS:%=build/extracted/%.spice)
 
-.PHONY: all views template schematic gds lef extract lib between bench-char compare-char pixel pixel-kit pixel-kit-place pytest signoff test pending clean
+.PHONY: all views template schematic gds lef extract lib symmetry boundary headroom between bench-char compare-char pixel pixel-kit pixel-kit-place pytest signoff test pending clean
 
 all: views signoff pending
 
 views: gds lef extract lib
 
 template: $(TEMPLATE)
-schematic: $(SCHEMATICS)
-gds: $(GDS)
-lef: $(LEFS)
-extract: $(EXTRACTED)
+schematic: $(SCHEMATICS) $(CML_SCHEMATICS)
+gds: $(GDS) $(CML_GDS)
+lef: $(LEFS) $(CML_LEFS)
+extract: $(EXTRACTED) $(CML_EXTRACTED)
 lib: $(LIBS)
 
 $(TEMPLATE): tessel/template.py
@@ -40,10 +47,28 @@ $(TEMPLATE): tessel/template.py
 build/schematic/%.spice: cells/$$*/$$*.spice.in cells/$$*/$$*.yaml tessel/schematic.py
 	$(PYTHON) -m tessel.schematic cells/$* --out build/schematic
 
-build/gds/%.gds: cells/$$*/$$*.rb cells/$$*/$$*.yaml cells/$$*/$$*.spice.in $(wildcard layout/*.rb) $(TEMPLATE)
-	mkdir -p build/gds
-	$(KLAYOUT) -b -rm $(AUTORUN) -r cells/$*/$*.rb -rd out=build/gds -rd template=$(TEMPLATE)
+build/gds/%.gds: cells/$$*/$$*.rb cells/$$*/$$*.yaml cells/$$*/$$*.spice.in $(filter-out layout/cml.rb,$(wildcard layout/*.rb)) $(TEMPLATE)
+	mkdir -p build/gds build/tmp
+	TMPDIR=$$(mktemp -d -p $(CURDIR)/build/tmp) $(KLAYOUT) -b -rm $(AUTORUN) -r cells/$*/$*.rb -rd out=build/gds -rd template=$(TEMPLATE)
 	test -s $@
+
+# a CML block is drawn from its filled schematic, so the layout holds exactly the schematic's devices
+$(CML_GDS): build/gds/%.gds: cells/$$*/$$*.rb cells/$$*/$$*.yaml build/schematic/$$*.spice layout/cml.rb layout/template.rb
+	mkdir -p build/gds build/tmp
+	TMPDIR=$$(mktemp -d -p $(CURDIR)/build/tmp) $(KLAYOUT) -b -rm $(AUTORUN) -r cells/$*/$*.rb -rd out=build/gds -rd schematic=build/schematic/$*.spice
+	test -s $@
+
+$(CML_LEFS): build/lef/%.lef: build/gds/%.gds cells/$$*/$$*.v tessel/lef.py
+	$(PYTHON) -m tessel.lef --block --gds $< --cell $* --verilog cells/$*/$*.v --out $@
+
+# the pair-symmetry deck on every CML block
+symmetry: $(CML_GDS)
+	status=0
+	for cell in $(CML_CELLS); do
+	  $(KLAYOUT) -b -r rules/pair_symmetry.drc -rd input=build/gds/$$cell.gds -rd cell=$$cell \
+	    -rd report=build/gds/$$cell.symmetry.lyrdb || status=1
+	done
+	exit $$status
 
 build/lef/tessel_site.lef: $(TEMPLATE) tessel/lef.py
 	$(PYTHON) -m tessel.lef --site --template $(TEMPLATE) --out $@
@@ -79,6 +104,14 @@ compare-char: $(LIBS)
 	$(PYTHON) -m tessel.characterise.compare --jobs $(JOBS) \
 	  --point dh_cntbit:SI:SCK:setup_rising:rise_constraint:2:1 --point dh_cntbit:SCK:rise_constraint:1 \
 	  --point dh_hitlatch:CLR:HIT:recovery_rising:fall_constraint:2:1 --point dh_hitlatch:HIT:rise_constraint:1
+
+# hlo_tff's static boundary: the hold bench on the extracted cell at each WL/WR (a developer's step)
+boundary:
+	$(PYTHON) -m tessel.boundary --jobs $(JOBS)
+
+# operating points, stage gains and swing of the extracted hlo_tff at the slow corner
+headroom: $(CML_EXTRACTED) $(CML_SCHEMATICS)
+	$(PYTHON) -m tessel.headroom --corner slow_1p08V_125C
 
 # the pixel: placed and routed by ORFS beside the kit's cells, from a clean flow folder
 KIT_SPICE := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
@@ -126,11 +159,11 @@ pixel-kit-place: $(PIXEL_KIT) blocks/pixel_kit/config.mk blocks/pixel_kit/constr
 
 # copy the rebuilt views over the committed ones (a developer's step; CI compares them)
 commit-views: lef lib
-	cp $(LEFS) lef/
+	cp $(LEFS) $(CML_LEFS) lef/
 	cp $(LIBS) lib/
 	$(PYTHON) -m tessel.specify $(CELLS)
 
-pytest: schematic gds pixel
+pytest: schematic gds extract pixel
 	$(PYTHON) -m pytest -q
 
 signoff: views pixel pixel-kit
@@ -146,6 +179,7 @@ test:
 	status=0
 	step() { local name=$$1; shift; local t0=$$(date +%s); "$$@" || status=1; echo "step $$name: $$(( $$(date +%s) - t0 )) s"; }
 	step views $(MAKE) --no-print-directory views
+	step symmetry $(MAKE) --no-print-directory symmetry
 	step between $(MAKE) --no-print-directory between
 	step pixel $(MAKE) --no-print-directory pixel pixel-kit
 	step pytest $(MAKE) --no-print-directory pytest

@@ -15,6 +15,10 @@ module Tessel
     metal2_text: [10, 25],
     psd: [14, 0],
     via1: [19, 0],
+    via2: [29, 0],
+    metal3: [30, 0],
+    metal3_pin: [30, 2],
+    metal3_text: [30, 25],
     nwell: [31, 0],
     device_text: [63, 0],
     boundary: [189, 4]

@@ -19,6 +19,8 @@ METALS = (
 
 POWER = ("VDD", "VDDG")
 GROUND = ("VSS",)
+# bias inputs of the CML blocks
+ANALOG = ("VBN",)
 RAILS = ("VDD", "VSS")
 REQUIRED_SUPPLIES = ("VDD", "VSS")
 
@@ -206,6 +208,8 @@ class Abstract:
             direction, use = "INOUT", "POWER"
         elif name in GROUND:
             direction, use = "INOUT", "GROUND"
+        elif name in ANALOG:
+            use = "ANALOG"
         else:
             use = "SIGNAL"
         lines = ["  PIN %s" % name, "    DIRECTION %s ;" % direction.upper(), "    USE %s ;" % use]

@@ -254,8 +254,8 @@ def run_icarus(runs, folder, sources=None):
 
 # ngspice
 
-def subcircuit_ports(netlist, cell):
-    """The ports of a subcircuit as the netlist orders them; each must be one of the pixel's."""
+def subcircuit_ports(netlist, cell, expected=PORTS):
+    """The ports of a subcircuit as the netlist orders them; each must be one of the expected, the pixel's by default."""
     path = Path(netlist)
     if not path.is_file():
         raise ReadoutError("netlist %s is missing" % path)
@@ -264,8 +264,8 @@ def subcircuit_ports(netlist, cell):
         words = line.split()
         if len(words) >= 2 and words[0].lower() == ".subckt" and words[1].lower() == cell.lower():
             ports = [w for w in words[2:] if "=" not in w]
-            if sorted(p.upper() for p in ports) != sorted(PORTS):
-                raise ReadoutError("%s in %s has ports %s, not %s" % (cell, path, " ".join(ports), " ".join(PORTS)))
+            if sorted(p.upper() for p in ports) != sorted(expected):
+                raise ReadoutError("%s in %s has ports %s, not %s" % (cell, path, " ".join(ports), " ".join(expected)))
             return ports
     raise ReadoutError("%s holds no subcircuit %s" % (path, cell))
 
@@ -313,17 +313,21 @@ def deck(runs, netlist, cell, ports, corner, wave):
     return "\n".join(lines)
 
 
-def run_ngspice(runs, netlist, cell, corner, folder, name):
-    """Simulate one netlist's cell; returns SO's waveform and the CPU seconds of ngspice."""
-    folder = Path(folder)
-    ports = subcircuit_ports(netlist, cell)
-    wave = folder / ("%s.txt" % name)
+def wave_file(folder, name):
+    """The absolute path that a deck's wrdata writes, folder/name.txt, cleared of an earlier run's file."""
+    wave = (Path(folder) / ("%s.txt" % name)).resolve()
     if wave.exists():
         wave.unlink()
-    if re.search(r"\s", str(wave.resolve())):
+    if re.search(r"\s", str(wave)):
         raise ReadoutError("ngspice cannot write to a path with white space: %s" % wave)
+    return wave
+
+
+def run_deck(text, folder, name):
+    """Write a deck to folder/name.sp and simulate it in one ngspice process; returns the CPU seconds of ngspice."""
+    folder = Path(folder)
     path = folder / ("%s.sp" % name)
-    path.write_text(deck(runs, netlist, cell, ports, corner, wave.resolve()))
+    path.write_text(text)
     environment = dict(os.environ, OMP_NUM_THREADS="1", PDK="ihp-sg13g2")
     if "SPICE_USERINIT_DIR" not in environment:
         # Outside signoff, ngspice finds the kit's models and OSDI devices through the
@@ -342,6 +346,14 @@ def run_ngspice(runs, netlist, cell, corner, folder, name):
         check_log(done.stdout)
     except SimulationError as error:
         raise ReadoutError("%s (see %s)" % (error, log)) from None
+    return cpu
+
+
+def run_ngspice(runs, netlist, cell, corner, folder, name):
+    """Simulate one netlist's cell; returns SO's waveform and the CPU seconds of ngspice."""
+    ports = subcircuit_ports(netlist, cell)
+    wave = wave_file(folder, name)
+    cpu = run_deck(deck(runs, netlist, cell, ports, corner, wave), folder, name)
     return read_so(wave, runs[-1].end), cpu
 
 
@@ -386,12 +398,12 @@ def differ(expected, read):
 
 # the bench
 
-def corner_of(name, header=None):
+def corner_of(name, header=None, limits_file=LIMITS):
     """The corner's process, VDD and temperature: signoff's environment first, else the locked limits."""
-    limits = tomllib.loads(LIMITS.read_text())
+    limits = tomllib.loads(Path(limits_file).read_text())
     found = [c for c in limits.get("corner", []) if c["name"] == name]
     if not found:
-        raise ReadoutError("%s names no corner %s" % (LIMITS, name))
+        raise ReadoutError("%s names no corner %s" % (limits_file, name))
     corner = dict(found[0])
     if os.environ.get("SIGNOFF_CORNER") == name:
         for key in ("vdd", "temp"):

@@ -1,12 +1,16 @@
 """Fill a cell's schematic template from its sizes file."""
 import argparse
+import ast
+import operator
 import re
 import sys
 from pathlib import Path
 
 import yaml
 
-PLACEHOLDER = re.compile(r"\$\{([A-Za-z_][A-Za-z0-9_.]*)\}")
+PLACEHOLDER = re.compile(r"\$\{([^}]*)\}")
+NAME = re.compile(r"[A-Za-z_][A-Za-z0-9_.]*")
+OPERATORS = {ast.Add: operator.add, ast.Sub: operator.sub, ast.Mult: operator.mul, ast.Div: operator.truediv}
 
 
 def flatten(sizes, prefix=""):
@@ -20,19 +24,60 @@ def flatten(sizes, prefix=""):
     return values
 
 
+def number(values, name):
+    if name not in values:
+        raise KeyError("size %s is not in the sizes file" % name)
+    value = values[name]
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise ValueError("size %s is not a number: %r" % (name, value))
+    return value
+
+
+def arithmetic(node):
+    if isinstance(node, ast.Expression):
+        return arithmetic(node.body)
+    if isinstance(node, ast.Constant) and isinstance(node.value, (int, float)) and not isinstance(node.value, bool):
+        return node.value
+    if isinstance(node, ast.BinOp) and type(node.op) in OPERATORS:
+        return OPERATORS[type(node.op)](arithmetic(node.left), arithmetic(node.right))
+    if isinstance(node, ast.UnaryOp) and isinstance(node.op, ast.USub):
+        return -arithmetic(node.operand)
+    raise ValueError("not plain arithmetic")
+
+
+def evaluate(expression, values):
+    """A size name or plain arithmetic of size names, rounded to 1 nm."""
+    text = NAME.sub(lambda match: repr(number(values, match.group(0))), expression)
+    try:
+        value = arithmetic(ast.parse(text, mode="eval"))
+    except (SyntaxError, ValueError, ZeroDivisionError) as error:
+        raise ValueError("size expression %r: %s" % (expression, error)) from None
+    return round(value, 3)
+
+
 def fill(template, sizes):
+    """Fill ${...} from the sizes; lines between .if NAME and .endif stay only where NAME is not zero."""
     values = flatten(sizes)
-
-    def lookup(match):
-        name = match.group(1)
-        if name not in values:
-            raise KeyError("size %s is not in the sizes file" % name)
-        value = values[name]
-        if isinstance(value, bool) or not isinstance(value, (int, float)):
-            raise ValueError("size %s is not a number: %r" % (name, value))
-        return "%g" % value
-
-    return PLACEHOLDER.sub(lookup, template)
+    lines = []
+    keep = None
+    for number_, line in enumerate(template.splitlines(keepends=True), 1):
+        words = line.split()
+        if words[:1] == [".if"]:
+            if keep is not None or len(words) != 2:
+                raise ValueError("line %d: unreadable or nested .if" % number_)
+            keep = number(values, words[1]) != 0
+            continue
+        if words[:1] == [".endif"]:
+            if keep is None:
+                raise ValueError("line %d: .endif without .if" % number_)
+            keep = None
+            continue
+        if keep is False:
+            continue
+        lines.append(PLACEHOLDER.sub(lambda match: "%g" % evaluate(match.group(1), values), line))
+    if keep is not None:
+        raise ValueError(".if without .endif")
+    return "".join(lines)
 
 
 def write(cell_dir, out_dir):

@@ -103,7 +103,10 @@ def template_file(tmp_path_factory):
 
 
 def generate(script, out, template, cwd=ROOT):
-    env = dict(os.environ, KLAYOUT_PATH=str(KIT))
+    # the kit's PCell library writes a fixed file name in the temp folder: one folder a run
+    temp = Path(out) / "tmp"
+    temp.mkdir(parents=True, exist_ok=True)
+    env = dict(os.environ, KLAYOUT_PATH=str(KIT), TMPDIR=str(temp))
     command = [klayout(), "-b", "-rm", str(AUTORUN), "-r", str(script), "-rd", "out=%s" % out,
                "-rd", "template=%s" % template]
     return subprocess.run(command, cwd=cwd, env=env, capture_output=True, text=True, timeout=300)

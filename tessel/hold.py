@@ -1,0 +1,317 @@
+"""Hold bench of hlo_tff: the clock stops high and low for 1 us, then a sleep and a second reset."""
+import argparse
+import os
+import subprocess
+import sys
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from tessel import readout
+from tessel.characterise.simulate import SEED, SimulationError, read_waveform
+
+ROOT = Path(__file__).resolve().parent.parent
+LIMITS = ROOT / "signoff/tessel.limits.toml"
+CONFIG = ROOT / "signoff/tessel.toml"
+CELL = "hlo_tff"
+PORTS = ("CK", "CK_N", "Q", "Q_N", "SLEEP", "RST", "VBN", "VDD", "VSS")
+PROBES = ["v(q)", "v(q_n)", "v(xdut.m)", "v(xdut.m_n)", "v(xdut.s)", "v(xdut.s_n)"]
+Q_LOAD_F = 10e-15
+
+# CML levels and judging thresholds in volts
+SWING = 0.35
+LEAST_DIFFERENTIAL = 0.15
+SLEEP_DROOP = 0.05
+
+# timing in ps
+PERIOD = 5000
+HALF = PERIOD // 2
+SLEW = 50
+LEAD = 100
+CYCLES = 8
+STOP = 1000000
+START = 5000
+SETTLE = 10000
+SLEEP_LENGTH = 100000
+SLEEP_SAMPLES = 5
+MAX_STEP = 50
+
+
+class HoldError(RuntimeError):
+    pass
+
+
+@dataclass
+class Sample:
+    """Q - Q_N just before an edge, with the state a T flip-flop reset to 0 holds then.
+
+    state is None in a sleep, where Q and Q_N are judged against VDD instead. At the end
+    of a stop the latches are read too."""
+    time: int
+    label: str
+    state: int = None
+    clock: int = 0
+    stop: bool = False
+
+
+@dataclass
+class Sequence:
+    edges: list = field(default_factory=list)
+    samples: list = field(default_factory=list)
+    end: int = 0
+
+
+class _Builder:
+    def __init__(self):
+        self.sequence = Sequence()
+        self.time = 0
+        self.level = {"CK": 0, "SLEEP": 1, "RST": 1}
+        self.state = None
+
+    def set(self, signal, level):
+        self.sequence.edges.append((self.time, signal, level))
+        self.level[signal] = level
+        if signal == "CK" and level == 1 and self.state is not None and not self.level["RST"]:
+            self.state ^= 1
+
+    def sample(self, label, stop=False):
+        """Q - Q_N LEAD before now; a second sample at the same time only marks the first as a stop's end."""
+        samples = self.sequence.samples
+        time = self.time - LEAD
+        if samples and samples[-1].time == time:
+            samples[-1].stop |= stop
+            return
+        samples.append(Sample(time, label, self.state, self.level["CK"], stop))
+
+    def wake(self):
+        """SLEEP falls while RST is high, and RST falls SETTLE later; the clock may start SETTLE after that."""
+        self.set("SLEEP", 0)
+        self.state = 0
+        self.time += SETTLE
+        self.sample("reset")
+        self.set("RST", 0)
+        self.time += SETTLE
+
+    def run(self, label, cycles, stop=None):
+        """Cycles of a rise and a fall, sampled before each edge; a stop stretches the last high or low half."""
+        for k in range(cycles):
+            last = k == cycles - 1
+            self.sample("%s cycle %d rise" % (label, k + 1))
+            self.set("CK", 1)
+            self.time += STOP if last and stop == "high" else HALF
+            self.sample("%s cycle %d fall" % (label, k + 1), stop=last and stop == "high")
+            self.set("CK", 0)
+            self.time += STOP if last and stop == "low" else HALF
+        if stop == "low":
+            self.sample("%s stop low" % label, stop=True)
+
+    def sleep(self):
+        """SLEEP high for SLEEP_LENGTH, with RST rising halfway so that the wake resets."""
+        start = self.time
+        self.set("SLEEP", 1)
+        self.state = None
+        for k in range(SLEEP_SAMPLES):
+            self.time = start + SLEEP_LENGTH * (k + 1) // SLEEP_SAMPLES
+            self.sample("sleep %d" % (k + 1))
+        self.time = start + SLEEP_LENGTH // 2
+        self.set("RST", 1)
+        self.time = start + SLEEP_LENGTH
+
+
+def sequence():
+    builder = _Builder()
+    builder.time = START
+    builder.wake()
+    builder.run("run 1", CYCLES, stop="high")
+    builder.run("run 2", CYCLES, stop="low")
+    builder.run("run 3", CYCLES)
+    builder.sample("before sleep")
+    builder.sleep()
+    builder.wake()
+    builder.run("run 4", CYCLES)
+    builder.sample("end")
+    builder.sequence.edges.sort()
+    builder.sequence.end = builder.time
+    return builder.sequence
+
+
+# ngspice
+
+def fixture(config=CONFIG, cell=CELL):
+    """The SPICE lines that stand in for the bias cell, from the cell's entry in the signoff file."""
+    path = Path(config)
+    if not path.is_file():
+        raise HoldError("%s is missing" % path)
+    found = [c for c in tomllib.loads(path.read_text()).get("cell", []) if c.get("name") == cell]
+    if len(found) != 1 or not str(found[0].get("fixture", "")).strip():
+        raise HoldError("%s holds no single [[cell]] %s with a fixture" % (path, cell))
+    return [line for line in found[0]["fixture"].splitlines() if line.strip()]
+
+
+def pwl(name, node, changes, low, high, initial):
+    """A PWL source from (ps, level) changes: every change starts at its time and lasts SLEW."""
+    volts = {0: low, 1: high}
+    level = initial
+    values = [(0, volts[level])]
+    for time, new in changes:
+        if new != level:
+            values += [(time, volts[level]), (time + SLEW, volts[new])]
+            level = new
+    text = ["%.12g %.6g" % (time * 1e-12, value) for time, value in values]
+    lines = ["%s %s 0 pwl(" % (name, node)]
+    lines += ["+ " + " ".join(text[k:k + 4]) for k in range(0, len(text), 4)]
+    return lines + ["+ )"]
+
+
+def changes_of(sequence, signal):
+    return [(time, level) for time, name, level in sequence.edges if name == signal]
+
+
+def instance(name, ports, nets, cell=CELL):
+    """One subcircuit instance, its ports in the netlist's order joined to nets by port name."""
+    return "%s %s %s" % (name, " ".join(nets[port.upper()] for port in ports), cell)
+
+
+def preamble(title, netlist, corner):
+    """The title, models, temperature, cell, options and supplies that every deck of the cell starts with."""
+    lines = [title]
+    if corner.get("header"):
+        lines.append(".include %s" % Path(corner["header"]).resolve())
+    else:
+        lines += [".lib cornerMOSlv.lib mos_%s" % corner["process"],
+                  ".lib cornerRES.lib res_%s" % corner.get("res", "typ"),
+                  ".temp %g" % corner["temp"]]
+    lines += [".include %s" % Path(netlist).resolve(),
+              ".option num_threads=1",
+              "vvdd VDD 0 %g" % corner["vdd"],
+              "vvss VSS 0 0",
+              "* bias fixture"]
+    return lines + fixture()
+
+
+def control(probes, wave, stop, max_step):
+    # wrdata prints 8 digits by default, which merges time points that ngspice takes a few
+    # femtoseconds apart at a breakpoint after 1 us; 15 digits keep the time rising.
+    return [".control", "set num_threads=1", "set rndseed=%d" % SEED, "set wr_singlescale", "set wr_vecnames",
+            "set numdgt=15", "tran %gp %gp 0 %gp" % (max_step, stop, max_step),
+            "wrdata %s %s" % (wave, " ".join(probes)), "quit", ".endc", ".end", ""]
+
+
+def deck(sequence, netlist, ports, corner, wave):
+    """A batch deck that simulates the hold sequence and writes the probes to wave."""
+    vdd = corner["vdd"]
+    lines = preamble("* tessel hold bench: %s at %s" % (CELL, corner["name"]), netlist, corner)
+    lines += pwl("vck", "CK", changes_of(sequence, "CK"), vdd - SWING, vdd, 0)
+    lines += pwl("vck_n", "CK_N", changes_of(sequence, "CK"), vdd, vdd - SWING, 0)
+    lines += pwl("vsleep", "SLEEP", changes_of(sequence, "SLEEP"), 0, vdd, 1)
+    lines += pwl("vrst", "RST", changes_of(sequence, "RST"), 0, vdd, 1)
+    lines += ["cq Q 0 %g" % Q_LOAD_F, "cq_n Q_N 0 %g" % Q_LOAD_F,
+              instance("xdut", ports, {port: port for port in PORTS})]
+    return "\n".join(lines + control(PROBES, wave, sequence.end, MAX_STEP))
+
+
+def read_probes(path, probes, stop):
+    """The probes' waveform as ngspice wrote it, which must reach the end of the sequence (ps)."""
+    try:
+        waveform = read_waveform(path, probes)
+    except SimulationError as error:
+        raise HoldError(str(error)) from None
+    if waveform["time"][-1] < stop * 1e-12 * (1 - 1e-9):
+        raise HoldError("%s ends at %g s, before the end of the sequence" % (path, waveform["time"][-1]))
+    return waveform
+
+
+def at(waveform, probe, time):
+    """A probe's value at a time in ps."""
+    return float(np.interp(time * 1e-12, waveform["time"], waveform[probe]))
+
+
+def differential_error(difference, state):
+    """Why Q - Q_N (volts) does not read as state, or None where it does."""
+    reasons = []
+    if difference * (1 if state else -1) < 0:
+        reasons.append("wrong sign")
+    if abs(difference) < LEAST_DIFFERENTIAL:
+        reasons.append("under %.0f mV" % (LEAST_DIFFERENTIAL * 1000))
+    return ", ".join(reasons) or None
+
+
+# the bench
+
+def evaluate(waveform, samples, vdd):
+    """Error lines, and the latches' differentials in mV at the ends of the stops, each signed toward its value."""
+    errors, held = [], []
+    for sample in samples:
+        q, q_n = at(waveform, "v(q)", sample.time), at(waveform, "v(q_n)", sample.time)
+        if sample.state is None:
+            for name, volts in (("Q", q), ("Q_N", q_n)):
+                if vdd - volts > SLEEP_DROOP:
+                    errors.append("%-22s %9.3f ns  %s %.0f mV below VDD  ERROR"
+                                  % (sample.label, sample.time / 1000, name, (vdd - volts) * 1000))
+            continue
+        reason = differential_error(q - q_n, sample.state)
+        if reason:
+            errors.append("%-22s %9.3f ns  expected Q %d  Q - Q_N %+.0f mV %s  ERROR"
+                          % (sample.label, sample.time / 1000, sample.state, (q - q_n) * 1000, reason))
+        if sample.stop:
+            toward = 1 if sample.state else -1
+            # the master holds Q while CK is high and reads NOT Q while it is low
+            master = toward if sample.clock else -toward
+            phase = "high" if sample.clock else "low"
+            m = at(waveform, "v(xdut.m)", sample.time) - at(waveform, "v(xdut.m_n)", sample.time)
+            s = at(waveform, "v(xdut.s)", sample.time) - at(waveform, "v(xdut.s_n)", sample.time)
+            held.append(("stop %s master, m - m_n toward %s" % (phase, "Q" if master == toward else "NOT Q"),
+                         master * m * 1000))
+            held.append(("stop %s slave, s - s_n toward Q" % phase, toward * s * 1000))
+    return errors, held
+
+
+def figures(errors, held):
+    """The bench's figures: errors counted, and the least held differential in mV."""
+    if len(held) != 4:
+        raise HoldError("the sequence read %d latch differentials, not 4" % len(held))
+    return {"count_errors": len(errors), "held_diff_mv": min(value for _, value in held)}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m tessel.hold", description=__doc__)
+    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"),
+                        help="netlist that holds hlo_tff (default $SIGNOFF_NETLIST)")
+    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"),
+                        help="models and temperature (default $SIGNOFF_HEADER, else the kit's models for the corner)")
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "typ_1p20V_25C"))
+    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"),
+                        help="run folder (default $SIGNOFF_DIR, else build/hold/CORNER)")
+    args = parser.parse_args(argv)
+
+    try:
+        if not args.netlist:
+            raise HoldError("no netlist: give --netlist or set SIGNOFF_NETLIST")
+        corner = readout.corner_of(args.corner, args.header, LIMITS)
+        folder = Path(args.folder or ROOT / "build/hold" / args.corner)
+        folder.mkdir(parents=True, exist_ok=True)
+        ports = readout.subcircuit_ports(args.netlist, CELL, PORTS)
+        run = sequence()
+        name = "hold_%s" % CELL
+        wave = readout.wave_file(folder, name)
+        cpu = readout.run_deck(deck(run, args.netlist, ports, corner, wave), folder, name)
+        waveform = read_probes(wave, PROBES, run.end)
+        errors, held = evaluate(waveform, run.samples, corner["vdd"])
+        found = figures(errors, held)
+    except (HoldError, readout.ReadoutError, OSError, subprocess.SubprocessError) as error:
+        print("hold failed: %s" % error, file=sys.stderr)
+        return 2
+
+    lines = errors + ["%s: %.1f mV" % (name, value) for name, value in held]
+    lines.append("%s: ngspice %.1f s CPU for %.0f ns at %s" % (CELL, cpu, run.end / 1000, corner["name"]))
+    lines.append("count_errors = %d" % found["count_errors"])
+    lines.append("held_diff_mv = %.1f" % found["held_diff_mv"])
+    (folder / "hold.txt").write_text("\n".join(lines) + "\n")
+    print("\n".join(lines))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
