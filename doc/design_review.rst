@@ -25,17 +25,20 @@ First review
      - Design point for a stage gain of at least 2 at the slow corner (about
        10 uA/um, 350 mV), ratio chosen from the measured static boundary with
        margin, every divider stage static.
-     - Not built yet. The hold rows of signoff/tessel.limits.toml bind
-       hlo_tff and are pending until the hlo_tff issue builds the cell and the
-       hold bench.
+     - hlo_tff runs its reading pairs at 5.3 uA/um with 350 mV loads (stage
+       gain 3.17 at the slow corner). The extracted cell's static boundary is
+       0.45 at the slow corner and 0.40 at the typical one (``make boundary``),
+       and WL/WR = 0.7 holds 227.5 mV there. The locked hold rows pass in
+       signoff (doc/hlo_study.rst).
    * - 2
      - A held slave's Q is below the level standard, so the next hlo_tff in a
        divide chain flips within 1.4 ns.
      - serious
      - Restoring output stage with its own tail, T feedback from the slave's
        internal nodes.
-     - Not built yet. The locked divider row (two hlo_tff at 50 MHz) is
-       pending with hlo_tff.
+     - hlo_tff has the output stage (XO1, XO2, XTO) and takes the feedback
+       from s and s_n. The locked divider row passes at both corners on the
+       extracted cell, and the output swing is 377 mV at the slow corner.
    * - 3
      - The only routed block needed cells that may only be drawn after the
        central cells pass.
@@ -78,19 +81,23 @@ First review
      - moderate
      - 350 mV level standard, and measured operating points of the extracted
        hlo_tff.
-     - Not built yet, pending with hlo_tff.
+     - The extracted cell's operating points at the slow corner are in
+       doc/hlo_study.rst (``make headroom``). The off clock transistor carries
+       0.2% of the tail at 350 mV.
    * - 8
      - The CML flip-flops wake from SLEEP in a state no model can state.
      - moderate
      - RST steers the latching current to state 0, with a matched dummy.
-     - Not built yet, pending with hlo_tff.
+     - hlo_tff has the reset devices and dummies. Signoff's logic check steps
+       SLEEP and RST in both clock phases at both corners, and the hold bench
+       wakes the cell under reset twice.
    * - 9
      - Signing both latches toward the stored bit fails a good flip-flop
        stopped with the master transparent.
      - moderate
      - Each latch is signed toward the value it must hold in that phase.
-     - The locked hold row is worded so. The bench and its tests are pending
-       with hlo_tff.
+     - tessel/hold.py signs each latch so, and tests/test_hold.py has a good
+       cell stopped in each phase.
    * - 10
      - The standby ratio closes only with a narrow header and a settled
        reading.

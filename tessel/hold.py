@@ -32,6 +32,8 @@ SLEW = 50
 LEAD = 100
 CYCLES = 8
 STOP = 1000000
+# stopped high and low, each once with Q = 0 and once with Q = 1
+STOPS = 4
 START = 5000
 SETTLE = 10000
 SLEEP_LENGTH = 100000
@@ -124,13 +126,16 @@ def sequence():
     builder = _Builder()
     builder.time = START
     builder.wake()
+    # an even and an odd count before each stop, so that each phase stops once holding Q = 0 and once Q = 1
     builder.run("run 1", CYCLES, stop="high")
-    builder.run("run 2", CYCLES, stop="low")
-    builder.run("run 3", CYCLES)
+    builder.run("run 2", CYCLES + 1, stop="high")
+    builder.run("run 3", CYCLES, stop="low")
+    builder.run("run 4", CYCLES + 1, stop="low")
+    builder.run("run 5", CYCLES)
     builder.sample("before sleep")
     builder.sleep()
     builder.wake()
-    builder.run("run 4", CYCLES)
+    builder.run("run 6", CYCLES)
     builder.sample("end")
     builder.sequence.edges.sort()
     builder.sequence.end = builder.time
@@ -262,16 +267,17 @@ def evaluate(waveform, samples, vdd):
             phase = "high" if sample.clock else "low"
             m = at(waveform, "v(xdut.m)", sample.time) - at(waveform, "v(xdut.m_n)", sample.time)
             s = at(waveform, "v(xdut.s)", sample.time) - at(waveform, "v(xdut.s_n)", sample.time)
-            held.append(("stop %s master, m - m_n toward %s" % (phase, "Q" if master == toward else "NOT Q"),
+            where = "stop %s with Q = %d" % (phase, sample.state)
+            held.append(("%s, master m - m_n toward %s" % (where, "Q" if master == toward else "NOT Q"),
                          master * m * 1000))
-            held.append(("stop %s slave, s - s_n toward Q" % phase, toward * s * 1000))
+            held.append(("%s, slave s - s_n toward Q" % where, toward * s * 1000))
     return errors, held
 
 
 def figures(errors, held):
     """The bench's figures: errors counted, and the least held differential in mV."""
-    if len(held) != 4:
-        raise HoldError("the sequence read %d latch differentials, not 4" % len(held))
+    if len(held) != 2 * STOPS:
+        raise HoldError("the sequence read %d latch differentials, not %d" % (len(held), 2 * STOPS))
     return {"count_errors": len(errors), "held_diff_mv": min(value for _, value in held)}
 
 

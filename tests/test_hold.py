@@ -85,7 +85,7 @@ def test_expected_states_count_the_rises_since_the_reset():
 def test_each_stop_is_read_once_at_its_end_in_its_phase():
     run = hold.sequence()
     stops = stop_samples(run.samples)
-    assert [sample.clock for sample in stops] == [1, 0]
+    assert [(sample.clock, sample.state) for sample in stops] == [(1, 0), (1, 1), (0, 1), (0, 0)]
     clock = [time for time, signal, _ in run.edges if signal == "CK"]
     for sample in stops:
         following = min(time for time in clock if time > sample.time)
@@ -105,25 +105,30 @@ def test_the_sleep_is_sampled_with_q_and_q_n_expected_at_vdd():
 def test_a_good_cell_stopped_high_and_low():
     run = hold.sequence()
     wave = waveform(run.samples)
-    high, low = stop_samples(run.samples)
-    # Q is 0 at both stops, so a master holding Q while stopped high sits with m below m_n.
-    assert high.state == 0 and hold.at(wave, "v(xdut.m)", high.time) < hold.at(wave, "v(xdut.m_n)", high.time)
-    assert low.state == 0 and hold.at(wave, "v(xdut.m)", low.time) > hold.at(wave, "v(xdut.m_n)", low.time)
+    for stop in stop_samples(run.samples):
+        # a master holding Q while stopped high, or reading NOT Q while stopped low, sits with m above
+        # m_n exactly where that value is 1
+        value = stop.state if stop.clock else 1 - stop.state
+        above = hold.at(wave, "v(xdut.m)", stop.time) > hold.at(wave, "v(xdut.m_n)", stop.time)
+        assert above == bool(value), stop
     errors, held = hold.evaluate(wave, run.samples, VDD)
     assert errors == []
-    assert [name.split(",")[0] for name, _ in held] == ["stop high master", "stop high slave",
-                                                       "stop low master", "stop low slave"]
-    assert [value for _, value in held] == pytest.approx([245, 350, 350, 245])
+    assert [name.split(",")[0] + name.split(",")[1].split()[0] for name, _ in held] == [
+        "stop high with Q = 0master", "stop high with Q = 0slave", "stop high with Q = 1master",
+        "stop high with Q = 1slave", "stop low with Q = 1master", "stop low with Q = 1slave",
+        "stop low with Q = 0master", "stop low with Q = 0slave"]
+    assert [value for _, value in held] == pytest.approx([245, 350, 245, 350, 350, 245, 350, 245])
     assert hold.figures(errors, held) == {"count_errors": 0, "held_diff_mv": pytest.approx(245)}
 
 
 def test_a_master_that_reads_q_while_stopped_low_holds_a_negative_differential():
     run = hold.sequence()
-    low = stop_samples(run.samples)[1]
+    low = stop_samples(run.samples)[3]
+    assert (low.clock, low.state) == (0, 0)
     wrong = levels(-READING, -READING, -HOLDING)
     errors, held = hold.evaluate(waveform(run.samples, {low.label: wrong}), run.samples, VDD)
     assert errors == []
-    assert dict(held)["stop low master, m - m_n toward NOT Q"] == pytest.approx(-350)
+    assert dict(held)["stop low with Q = 0, master m - m_n toward NOT Q"] == pytest.approx(-350)
 
 
 @pytest.mark.parametrize("master, slave", [(0.2, 0.3), (0.3, 0.2)])
