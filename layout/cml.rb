@@ -511,20 +511,9 @@ module Tessel
         end
       end
 
-      # Flatten the PCells and drop their own pins and names, which are not ports of the block
       def flatten
-        @top.flatten(-1, true)
-        %i[metal1_pin gatpoly_pin device_text].each { |name| @top.shapes(Tessel.layer(@layout, name)).clear }
-        others = []
-        @layout.each_cell { |cell| others << cell.cell_index unless cell.cell_index == @top.cell_index }
-        @layout.delete_cells(others) unless others.empty?
-        %i[metal1 metal2 metal3].each do |name|
-          shapes = @top.shapes(Tessel.layer(@layout, name))
-          region = RBA::Region.new(shapes)
-          region.merge
-          shapes.clear
-          shapes.insert(region)
-        end
+        Tessel.flatten_pcells(@layout, @top)
+        %i[metal1 metal2 metal3].each { |name| Tessel.merge(@top, name) }
       end
     end
 

@@ -174,13 +174,8 @@ module Tessel
       [x - half, [y1, y2].min, x + half, [y1, y2].max]
     end
 
-    # Flatten the PCells and drop their own pin shapes and names, which are not ports of the cell
     def flatten
-      @top.flatten(-1, true)
-      %i[metal1_pin gatpoly_pin device_text].each { |name| @top.shapes(Tessel.layer(@layout, name)).clear }
-      others = []
-      @layout.each_cell { |cell| others << cell.cell_index unless cell.cell_index == @top.cell_index }
-      @layout.delete_cells(others) unless others.empty?
+      Tessel.flatten_pcells(@layout, @top)
     end
 
     private

@@ -415,16 +415,8 @@ module Tessel
           end
         end
       end
-      merge(:metal1)
-      merge(:metal2)
-    end
-
-    def merge(name)
-      shapes = @top.shapes(Tessel.layer(@layout, name))
-      region = RBA::Region.new(shapes)
-      region.merge
-      shapes.clear
-      shapes.insert(region)
+      Tessel.merge(@top, :metal1)
+      Tessel.merge(@top, :metal2)
     end
 
     def label_ports

@@ -46,6 +46,24 @@ module Tessel
     cell.shapes(layer(cell.layout, name)).insert(box(x1, y1, x2, y2))
   end
 
+  # Merge a layer's shapes into the fewest polygons
+  def self.merge(cell, name)
+    shapes = cell.shapes(layer(cell.layout, name))
+    region = RBA::Region.new(shapes)
+    region.merge
+    shapes.clear
+    shapes.insert(region)
+  end
+
+  # Flatten the kit's PCells into the top cell and drop their own pin shapes and names, which are not ports
+  def self.flatten_pcells(layout, top)
+    top.flatten(-1, true)
+    %i[metal1_pin gatpoly_pin device_text].each { |name| top.shapes(layer(layout, name)).clear }
+    others = []
+    layout.each_cell { |cell| others << cell.cell_index unless cell.cell_index == top.cell_index }
+    layout.delete_cells(others) unless others.empty?
+  end
+
   # Metal1 pin shape under its text, as in the kit's cells
   def self.add_label(cell, text, x1, y1, x2, y2)
     add_box(cell, :metal1_pin, x1, y1, x2, y2)

@@ -1,6 +1,4 @@
 """Divider bench of hlo_tff: two in series, the second clocked by the first's Q, over 32 input cycles."""
-import argparse
-import os
 import subprocess
 import sys
 from dataclasses import dataclass
@@ -102,15 +100,7 @@ def evaluate(waveform, samples):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m tessel.divider", description=__doc__)
-    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"),
-                        help="netlist that holds hlo_tff (default $SIGNOFF_NETLIST)")
-    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"),
-                        help="models and temperature (default $SIGNOFF_HEADER, else the kit's models for the corner)")
-    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "typ_1p20V_25C"))
-    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"),
-                        help="run folder (default $SIGNOFF_DIR, else build/divider/CORNER)")
-    args = parser.parse_args(argv)
+    args = hold.bench_arguments("divider", __doc__, argv)
 
     try:
         if not args.netlist:

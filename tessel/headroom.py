@@ -217,12 +217,12 @@ def read_loads(path):
     return loads
 
 
-def swing(corner, points, params_names, loads):
-    """The output swing from the operating point, and by hand as the output tail's current through a load."""
+def swing(corner, points, names, loads):
+    """The output swing from the operating point, and its hand calculation: the output tail's current through a load."""
     nodes, params = points["CK high"]
     simulated = nodes["Q"] - nodes["Q_N"]
     w, l = loads[LOADS[0]]
-    current = abs(params[(params_names["XO1"], "ids")])
+    current = abs(params[(names["XO1"], "ids")])
     return simulated, current * load_ohms(w, l, corner.get("res", "typ"), corner["temp"])
 
 
@@ -276,9 +276,9 @@ def main(argv=None):
         names = match_devices(schematic, extracted)
         points = {phase: operating_point(args.netlist, corner, phase, list(extracted), folder) for phase in PHASES}
         lines = table(corner, names, schematic, points)
-        simulated, by_hand = swing(corner, points, names, read_loads(args.schematic))
-        lines += ["", "output swing %.1f mV, by hand %.1f mV (output tail current times the load)"
-                  % (simulated * 1000, by_hand * 1000)]
+        simulated, calculated = swing(corner, points, names, read_loads(args.schematic))
+        lines += ["", "output swing %.1f mV, hand calculation %.1f mV (output tail current times the load)"
+                  % (simulated * 1000, calculated * 1000)]
         lines += ["%s pair at balance: gm %.0f uS, load %.0f ohm, gain %.2f" % (role, gm * 1e6, load, gm * load)
                   for role, gm, load, _ in stage_gains(corner, schematic, names, points, folder)]
     except (HeadroomError, readout.ReadoutError, hold.HoldError, OSError) as error:

@@ -281,16 +281,21 @@ def figures(errors, held):
     return {"count_errors": len(errors), "held_diff_mv": min(value for _, value in held)}
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m tessel.hold", description=__doc__)
+def bench_arguments(bench, description, argv):
+    """The options of an hlo_tff bench, with signoff's environment as their defaults."""
+    parser = argparse.ArgumentParser(prog="python3 -m tessel.%s" % bench, description=description)
     parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"),
                         help="netlist that holds hlo_tff (default $SIGNOFF_NETLIST)")
     parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"),
                         help="models and temperature (default $SIGNOFF_HEADER, else the kit's models for the corner)")
     parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "typ_1p20V_25C"))
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"),
-                        help="run folder (default $SIGNOFF_DIR, else build/hold/CORNER)")
-    args = parser.parse_args(argv)
+                        help="run folder (default $SIGNOFF_DIR, else build/%s/CORNER)" % bench)
+    return parser.parse_args(argv)
+
+
+def main(argv=None):
+    args = bench_arguments("hold", __doc__, argv)
 
     try:
         if not args.netlist:

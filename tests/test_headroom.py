@@ -1,4 +1,4 @@
-"""The headroom table: device matching, value reading, the load by hand, and its checks against other runs."""
+"""The headroom table: device matching, value reading, the load's hand calculation, and its checks against other runs."""
 from pathlib import Path
 
 import pytest
@@ -71,7 +71,7 @@ def test_the_operating_point_must_hold_the_state_asked_for(difference, right):
             headroom.check_state(found, "CK high")
 
 
-def test_the_load_by_hand_is_the_kit_pcell_value():
+def test_the_hand_calculation_of_a_load_is_the_kit_pcell_value():
     # the kit's rppd PCell labels a 0.5 um by 12 um resistor 6306.008 ohm at the nominal temperature
     assert headroom.load_ohms(0.5, 12.0, "typ", headroom.RPPD_TNOM) == pytest.approx(6306.0, abs=2)
 
@@ -101,5 +101,5 @@ def test_the_table_agrees_with_the_hold_bench_and_the_swing_with_the_hand_calcul
     assert (high["m"] - high["m_n"]) * 1000 == pytest.approx(stopped_high[0], abs=5)
     assert (low["s"] - low["s_n"]) * 1000 == pytest.approx(stopped_low[0], abs=5)
 
-    simulated, by_hand = headroom.swing(corner, points, names, headroom.read_loads(SCHEMATIC))
-    assert simulated == pytest.approx(by_hand, rel=0.10)
+    simulated, calculated = headroom.swing(corner, points, names, headroom.read_loads(SCHEMATIC))
+    assert simulated == pytest.approx(calculated, rel=0.10)
