@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from tessel import readout
-from tessel.characterise.simulate import SEED, SimulationError, read_waveform
+from tessel.characterise.simulate import SEED
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff/tessel.limits.toml"
@@ -218,14 +218,7 @@ def deck(sequence, netlist, ports, corner, wave):
 
 
 def read_probes(path, probes, stop):
-    """The probes' waveform as ngspice wrote it, which must reach the end of the sequence (ps)."""
-    try:
-        waveform = read_waveform(path, probes)
-    except SimulationError as error:
-        raise HoldError(str(error)) from None
-    if waveform["time"][-1] < stop * 1e-12 * (1 - 1e-9):
-        raise HoldError("%s ends at %g s, before the end of the sequence" % (path, waveform["time"][-1]))
-    return waveform
+    return readout.read_probes(path, probes, stop, HoldError)
 
 
 def at(waveform, probe, time):

@@ -357,15 +357,19 @@ def run_ngspice(runs, netlist, cell, corner, folder, name):
     return read_so(wave, runs[-1].end), cpu
 
 
-def read_so(path, stop):
-    """SO's waveform as ngspice wrote it, which must reach the end of the sequence (ps)."""
+def read_probes(path, probes, stop, failure=ReadoutError):
+    """Probes' waveform as ngspice wrote it, which must reach the end of the sequence (ps)."""
     try:
-        waveform = read_waveform(path, ["v(so)"])
+        waveform = read_waveform(path, probes)
     except SimulationError as error:
-        raise ReadoutError(str(error)) from None
+        raise failure(str(error)) from None
     if waveform["time"][-1] < stop * 1e-12 * (1 - 1e-9):
-        raise ReadoutError("%s ends at %g s, before the end of the sequence" % (path, waveform["time"][-1]))
+        raise failure("%s ends at %g s, before the end of the sequence" % (path, waveform["time"][-1]))
     return waveform
+
+
+def read_so(path, stop):
+    return read_probes(path, ["v(so)"], stop)
 
 
 def sample(waveform, times, vdd):
