@@ -13,8 +13,9 @@ AUTORUN := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/pymacros/autorun.lym
 # deletes them, so each generator run that loads it gets a temp folder of its own.
 JOBS ?= $(shell nproc)
 
-CELLS := dh_cntbit dh_hitlatch
+CELLS := dh_cntbit dh_hitlatch dh_pswitch
 CML_CELLS := hlo_tff
+DH_CELLS := $(CELLS)
 CORNERS := typ_1p20V_25C slow_1p08V_125C
 
 TEMPLATE := build/template/template.yaml
@@ -28,7 +29,7 @@ CML_GDS := $(CML_CELLS:%=build/gds/%.gds)
 CML_LEFS := $(CML_CELLS:%=build/lef/%.lef)
 CML_EXTRACTED := $(CML_CELLS:%=build/extracted/%.spice)
 
-.PHONY: all views template schematic gds lef extract lib symmetry boundary headroom between bench-char compare-char pixel pixel-kit pixel-kit-place pytest signoff test pending clean
+.PHONY: all views template schematic gds lef extract lib symmetry outer-rails boundary headroom header-study between bench-char compare-char pixel pixel-kit pixel-kit-place pytest signoff test pending clean
 
 all: views signoff pending
 
@@ -67,6 +68,15 @@ symmetry: $(CML_GDS)
 	for cell in $(CML_CELLS); do
 	  $(KLAYOUT) -b -r rules/pair_symmetry.drc -rd input=build/gds/$$cell.gds -rd cell=$$cell \
 	    -rd report=build/gds/$$cell.symmetry.lyrdb || status=1
+	done
+	exit $$status
+
+# the outer-rail ground deck on every double-height cell
+outer-rails: $(DH_CELLS:%=build/gds/%.gds) $(TEMPLATE)
+	status=0
+	for cell in $(DH_CELLS); do
+	  $(KLAYOUT) -b -r rules/outer_rail_ground.drc -rd input=build/gds/$$cell.gds -rd cell=$$cell \
+	    -rd template=$(TEMPLATE) -rd report=build/gds/$$cell.outer_rails.lyrdb || status=1
 	done
 	exit $$status
 
@@ -112,6 +122,16 @@ boundary:
 # operating points, stage gains and swing of the extracted hlo_tff at the slow corner
 headroom: $(CML_EXTRACTED) $(CML_SCHEMATICS)
 	$(PYTHON) -m tessel.headroom --corner slow_1p08V_125C
+
+# the dh_pswitch header study: droop, off current, wake-up and area of each header kind and width
+# (a developer's step, about an hour of CPU)
+HEADER_JOBS ?= 3
+header-study: build/extracted/pixel.spice build/pixel_kit/pixel_kit.spice $(TEMPLATE)
+	$(PYTHON) -m tessel.header --jobs $(HEADER_JOBS)
+
+build/extracted/pixel.spice: $$(PIXEL)
+	signoff extract signoff/pixel.toml pixel
+	test -s $@
 
 # the pixel: placed and routed by ORFS beside the kit's cells, from a clean flow folder
 KIT_SPICE := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
@@ -180,6 +200,7 @@ test:
 	step() { local name=$$1; shift; local t0=$$(date +%s); "$$@" || status=1; echo "step $$name: $$(( $$(date +%s) - t0 )) s"; }
 	step views $(MAKE) --no-print-directory views
 	step symmetry $(MAKE) --no-print-directory symmetry
+	step outer-rails $(MAKE) --no-print-directory outer-rails
 	step between $(MAKE) --no-print-directory between
 	step pixel $(MAKE) --no-print-directory pixel pixel-kit
 	step pytest $(MAKE) --no-print-directory pytest

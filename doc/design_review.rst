@@ -138,7 +138,10 @@ with the rule that the part must keep.
      - The pixel's switched net gets a name of its own and no pin. The pixel's
        VDDG pin joins the parent's VDD. The array's netlist is checked for any
        switched rail that reaches a parent supply.
-     - Not built yet (pixel_array, tessel_die, dh_pswitch).
+     - dh_pswitch is drawn. Its switched rail is the row's VDD rail, as in
+       every row cell, and VDDG enters on Metal2. Naming the pixel's switched
+       net and checking the array's netlist wait for the power-gated pixel
+       and pixel_array.
    * - 2
      - The flow buffers every block port with kit cells on the switched rail.
        When a pixel sleeps, the buffer after SLEEP_O loses its supply, so the
@@ -147,8 +150,11 @@ with the rule that the part must keep.
      - No port buffering on SLEEP, SLEEP_O, ISO and SO, and these nets are
        dont_touch. The routed netlist is checked so that inside the pixel only
        cells on VDDG drive them.
-     - Not built yet (dh_pswitch and dh_iso). The pixel's flow buffers SO at
-       its port for now, which is harmless while the pixel has one supply.
+     - dh_pswitch drives SLEEP_O from two inverters of its own on VDDG, so
+       inside the cell only VDDG devices drive it. The nets are not yet
+       dont_touch in a flow, and dh_iso is not drawn. The pixel's flow
+       buffers SO at its port for now, which is harmless while the pixel has
+       one supply.
    * - 3
      - dh_cntbit has no reset and loses its state when the header cuts the
        rail. After a wake the bits come up at random (say 0x40), so three hits

@@ -21,7 +21,10 @@ For each number the rule is the value shared by most side measurements. A cell a
 side measurements lies within 0.005 um of that value, and the script fails with a non-zero exit and the names of
 the disagreeing cells unless all but at most 2% of the cells (rounded down, so one cell of the kit's 84) agree.
 A shape that is missing at a side counts as a disagreement. The site width is the narrowest cell width of which
-the widths of that share of cells are whole multiples. Rail and tie widths are measured as twice each half about
+the widths of that share of cells are whole multiples. One number follows another rule. How far a neighbour's
+NWell reaches past its side (nwell_reach) is the greatest reach at any side of any cell, read along the whole
+NWell strip at the side, because a cell that keeps a spacing from its neighbours' wells must keep it from the
+furthest of them. Every cell must have NWell past both sides, else the script fails. Rail and tie widths are measured as twice each half about
 the rail line, so a rail that is off centre disagrees too.
 
 Measured values
@@ -38,6 +41,7 @@ site_width    0.48 um   narrowest width that divides the cell widths     84 of 8
 rail_width    0.44 um   Metal1 rail, centred on y = 0 and y = 3.78 um    84 of 84
 nwell_edge    1.75 um   lower NWell edge above the VSS rail line         84 of 84
 nwell_top     0.39 um   NWell extent above the VDD rail line             84 of 84
+nwell_reach   0.30 um   greatest NWell extent past a cell side           84 of 84 measured
 psd_edge      1.76 um   lower edge of the PMOS pSD                       84 of 84
 psd_top       3.60 um   upper edge of the PMOS pSD                       84 of 84
 psd_tap       0.18 um   half-height of the pSD strip over the VSS tie    84 of 84
@@ -45,7 +49,9 @@ tap_activ     0.15 um   half-height of the Activ tie strips              84 of 8
 ============  ========  ===============================================  ======================
 
 Note that at the sides all 84 cells agree on every number, the pSD edge included, so the 2% allowance is unused
-on this kit.
+on this kit. The NWell reach is no such number. 79 cells reach 0.24 um past both sides, and sg13g2_dlhq_1,
+sg13g2_nor2b_1, sg13g2_nor2b_2, sg13g2_o21ai_1 and sg13g2_slgcp_1 reach up to 0.30 um on one side or both. Our
+own cells draw their NWell 0.24 um past their sides (nwell_top less tap_activ), the reach of most kit cells.
 
 A second measurement
 --------------------

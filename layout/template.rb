@@ -20,6 +20,7 @@ module Tessel
     metal3_pin: [30, 2],
     metal3_text: [30, 25],
     nwell: [31, 0],
+    thick_oxide: [44, 0],
     device_text: [63, 0],
     boundary: [189, 4]
   }.freeze
@@ -76,7 +77,7 @@ module Tessel
   end
 
   class Template
-    KEYS = %w[row_height site_width rail_width nwell_edge nwell_top psd_edge psd_top psd_tap tap_activ].freeze
+    KEYS = %w[row_height site_width rail_width nwell_edge nwell_top nwell_reach psd_edge psd_top psd_tap tap_activ].freeze
 
     attr_reader :values
 

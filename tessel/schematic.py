@@ -55,6 +55,24 @@ def evaluate(expression, values):
     return round(value, 3)
 
 
+def substitute(match, values):
+    """A name that ends in model stands for a device model, as a field of its own; anything else is a size."""
+    expression = match.group(1)
+    name = expression.strip()
+    if name.split(".")[-1] == "model":
+        line = match.string
+        alone = (match.start() == 0 or line[match.start() - 1].isspace()) and \
+            (match.end() == len(line) or line[match.end()].isspace())
+        if not alone:
+            raise ValueError("model %s is not a field of its own in: %s" % (name, line.strip()))
+        if name not in values:
+            raise KeyError("model %s is not in the sizes file" % name)
+        if not isinstance(values[name], str) or not NAME.fullmatch(values[name]):
+            raise ValueError("model %s is no model name: %r" % (name, values[name]))
+        return values[name]
+    return "%g" % evaluate(expression, values)
+
+
 def fill(template, sizes):
     """Fill ${...} from the sizes; lines between .if NAME and .endif stay only where NAME is not zero."""
     values = flatten(sizes)
@@ -74,7 +92,7 @@ def fill(template, sizes):
             continue
         if keep is False:
             continue
-        lines.append(PLACEHOLDER.sub(lambda match: "%g" % evaluate(match.group(1), values), line))
+        lines.append(PLACEHOLDER.sub(lambda match: substitute(match, values), line))
     if keep is not None:
         raise ValueError(".if without .endif")
     return "".join(lines)

@@ -59,14 +59,17 @@ def specify_lines(cell):
             related = str(timing["related_pin"]).strip('"')
             kind = str(timing["timing_type"]).strip('"')
             when = _when(timing)
-            if kind in ("rising_edge", "clear", "preset", "falling_edge"):
+            if kind in ("rising_edge", "clear", "preset", "falling_edge", "combinational"):
                 rise, fall = _centre(timing, "cell_rise"), _centre(timing, "cell_fall")
                 values = [v for v in (rise, fall) if v is not None]
                 if not values:
                     raise SpecifyError("%s -> %s has no delay table" % (related, name))
-                edge = "negedge" if kind == "falling_edge" else "posedge"
                 delay = "(%.4f, %.4f)" % (rise, fall) if len(values) == 2 else "%.4f" % values[0]
                 condition = "if (%s) " % _verilog_condition(when).replace("!", "~") if when else ""
+                if kind == "combinational":
+                    paths.append("    %s(%s => %s) = %s;" % (condition, related, name, delay))
+                    continue
+                edge = "negedge" if kind == "falling_edge" else "posedge"
                 paths.append("    %s(%s %s => (%s : %s)) = %s;" % (condition, edge, related, name, related, delay))
             elif kind in ("setup_rising", "hold_rising", "hold_falling", "setup_falling",
                           "recovery_rising", "removal_rising"):

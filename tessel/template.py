@@ -20,10 +20,12 @@ MAX_DISAGREEING_SHARE = 0.02
 RULE = ("the value at the left and right cell sides that most measurements share; a cell agrees when "
         "every one of its side measurements lies within tolerance_um of it, and at most "
         "max_disagreeing_share of the cells (rounded down) may disagree")
+REACH_RULE = ("the greatest value at the left and right sides of all cells, as a neighbour's well "
+              "reaches that far past the side; every cell must give it at both sides")
 SITE_RULE = ("the narrowest boundary width that the widths of most cells are whole multiples of; a cell "
              "agrees when its width lies within tolerance_um of a whole number of sites")
 
-KEYS = ("row_height", "site_width", "rail_width", "nwell_edge", "nwell_top",
+KEYS = ("row_height", "site_width", "rail_width", "nwell_edge", "nwell_top", "nwell_reach",
         "psd_edge", "psd_top", "psd_tap", "tap_activ")
 
 
@@ -92,6 +94,18 @@ def measure_cell(cell, layers):
         nwell = containing(side_intervals(regions[NWELL], x, span), box.top)
         values["nwell_edge"].append(None if nwell is None else nwell[0] - box.bottom)
         values["nwell_top"].append(None if nwell is None else nwell[1] - box.top)
+
+        # how far the NWell reaches past the side, the furthest along its edge
+        reach = None
+        if nwell is not None:
+            if x == box.left:
+                outside = db.Region(db.Box(box.left - height, nwell[0], box.left, nwell[1]))
+            else:
+                outside = db.Region(db.Box(box.right, nwell[0], box.right + height, nwell[1]))
+            beyond = (regions[NWELL] & outside).merged()
+            if not beyond.is_empty():
+                reach = box.left - beyond.bbox().left if x == box.left else beyond.bbox().right - box.right
+        values["nwell_reach"].append(reach)
 
         psd = side_intervals(regions[PSD], x, span)
         values["psd_tap"] += [h and h // 2 for h in halves(containing(psd, box.bottom), box.bottom)]
@@ -170,6 +184,15 @@ def measure(gds, tolerance_um=TOLERANCE_UM, max_disagreeing_share=MAX_DISAGREEIN
             widths = [v[key][0] for v in cells.values()]
             value, agreeing = site_pitch(widths, tolerance, required)
             rule = SITE_RULE
+        elif key == "nwell_reach":
+            lacking = sorted(name for name, v in cells.items() if None in v[key])
+            if lacking:
+                failures.append("%s: no NWell past a side of %s" % (key, ", ".join(lacking[:12])
+                                                                    + (" ..." if len(lacking) > 12 else "")))
+                continue
+            value = max(s for v in cells.values() for s in v[key])
+            agreeing = count
+            rule = REACH_RULE
         else:
             samples = [s for v in cells.values() for s in v[key] if s is not None]
             value = modal(samples) if samples else None

@@ -120,3 +120,12 @@ def test_missing_pending_list_fails(tmp_path):
     code = between.main(["--cell", "dh_hitlatch", "--lib", str(CASES / "between_good.lib"),
                          "--pending", str(tmp_path / "pending"), "--work", str(tmp_path / "work")])
     assert code == 1
+
+
+def test_cell_without_constraints_gives_no_table_and_one_with_tables_fails():
+    switch = (CASES / "specify_switch.lib").read_text()
+    assert constraint_tables(switch, "case_switch", expected=False) == []
+    with pytest.raises(BetweenError):
+        constraint_tables(switch, "case_switch")
+    with pytest.raises(BetweenError):
+        constraint_tables(good(), "latch", expected=False)

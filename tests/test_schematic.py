@@ -20,6 +20,26 @@ def test_garbled_size_fails():
         schematic.fill("w=${logic.wn}u", {"logic": {"wn": "0.5x"}})
 
 
+def test_a_model_name_is_filled_as_it_is():
+    text = schematic.fill("XH a b c c ${header.model} w=${header.w}u", {"header": {"model": "sg13_hv_pmos", "w": 2}})
+    assert text == "XH a b c c sg13_hv_pmos w=2u"
+
+
+@pytest.mark.parametrize("sizes, error", [
+    ({"header": {"w": 2}}, KeyError),
+    ({"header": {"model": "sg13 hv"}}, ValueError),
+    ({"header": {"model": 3}}, ValueError),
+])
+def test_a_missing_or_garbled_model_fails(sizes, error):
+    with pytest.raises(error):
+        schematic.fill("XH a b c c ${header.model}", sizes)
+
+
+def test_a_model_name_is_no_size():
+    with pytest.raises(ValueError):
+        schematic.fill("w=${header.model}u", {"header": {"model": "sg13_lv_pmos"}})
+
+
 def test_missing_sizes_file_fails(tmp_path):
     cell = tmp_path / "nocell"
     cell.mkdir()

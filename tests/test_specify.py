@@ -71,3 +71,26 @@ def test_unknown_timing_type_fails():
 
 def test_missing_liberty_fails(tmp_path):
     assert specify.main(["--lib", str(tmp_path / "none.lib"), "dh_cntbit"]) == 1
+
+
+# a combinational arc, as in dh_pswitch
+
+def switch_cell(text=None):
+    return parse_liberty(text or (CASES / "specify_switch.lib").read_text()).get_groups("cell")[0]
+
+
+def test_combinational_arc_is_a_plain_path_with_rise_and_fall():
+    lines = specify.specify_lines(switch_cell())
+    assert "    (SLEEP => SLEEP_O) = (0.1110, 0.2220);" in lines
+
+
+def test_combinational_arc_with_a_when_and_one_table():
+    assert "    if (~SLEEP) (TEST => SLEEP_O) = 0.3330;" in specify.specify_lines(switch_cell())
+
+
+def test_combinational_arc_without_a_delay_table_fails():
+    text = (CASES / "specify_switch.lib").read_text()
+    start = text.index("        cell_rise (delay_template_3x3) {\n          values (\"0, 0, 0\", \"0, 0.333")
+    stop = text.index("}", start) + 1
+    with pytest.raises(specify.SpecifyError):
+        specify.specify_lines(switch_cell(text[:start] + text[stop:]))

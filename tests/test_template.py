@@ -33,12 +33,12 @@ def test_kit_cells_agree(tmp_path):
     assert result.returncode == 0, result.stderr
     values = yaml.safe_load(out.read_text())
     expected = {"row_height": 3.78, "site_width": 0.48, "rail_width": 0.44, "nwell_edge": 1.75,
-                "nwell_top": 0.39, "psd_edge": 1.76, "psd_top": 3.6, "psd_tap": 0.18, "tap_activ": 0.15}
+                "nwell_top": 0.39, "nwell_reach": 0.30, "psd_edge": 1.76, "psd_top": 3.6, "psd_tap": 0.18, "tap_activ": 0.15}
     for key, value in expected.items():
         assert values[key] == pytest.approx(value, abs=1e-6), key
         report = values["measurement"][key]
         assert report["cells_measured"] == 84
-        assert report["cells_agreeing"] >= 83
+        assert report["cells_agreeing"] >= (84 if key == "nwell_reach" else 83)
         assert report["tolerance_um"] == template.TOLERANCE_UM
         assert report["rule"]
     assert values["source"] == str(KIT_GDS)
@@ -82,6 +82,19 @@ def test_just_past_tolerance_fails(tmp_path):
 def test_psd_just_past_tolerance_fails(tmp_path):
     with pytest.raises(template.TemplateError, match="psd_edge"):
         template.measure(library(tmp_path, [("a", {}), ("b", {"psd": (1766, 3600)})]))
+
+
+# the greatest NWell reach past a side, in any cell and on either side
+
+@pytest.mark.parametrize("first, second", [((240, 240), (240, 300)), ((300, 240), (240, 240))])
+def test_the_greatest_nwell_reach_is_taken_in_either_order(tmp_path, first, second):
+    values = template.measure(library(tmp_path, [("a", {"reach": first}), ("b", {"reach": second})]))
+    assert values["nwell_reach"] == 0.3
+
+
+def test_a_cell_with_no_nwell_past_a_side_fails(tmp_path):
+    with pytest.raises(template.TemplateError, match="nwell_reach: no NWell past a side of b"):
+        template.measure(library(tmp_path, [("a", {}), ("b", {"reach": (240, 0)})]))
 
 
 # disagreement in both orders

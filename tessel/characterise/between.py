@@ -80,8 +80,10 @@ def _index(group, name):
     return None if values is None else [float(v) for v in np.asarray(values, float).ravel()]
 
 
-def constraint_tables(text, cell, source="Liberty"):
-    """Every constraint table of one cell: pin, related pin, timing type, direction, indices, values."""
+def constraint_tables(text, cell, source="Liberty", expected=True):
+    """Every constraint table of one cell: pin, related pin, timing type, direction, indices, values.
+
+    A cell whose description has no constraint (expected false) must have no table either."""
     try:
         library = parse_liberty(text)
     except Exception as error:
@@ -115,8 +117,10 @@ def constraint_tables(text, cell, source="Liberty"):
                     tables.append({"pin": _text(pin.args[0]), "related": _text(timing["related_pin"]),
                                    "kind": kind, "direction": direction, "index_1": index_1,
                                    "index_2": index_2, "values": values.tolist()})
-    if not tables:
+    if expected and not tables:
         raise BetweenError("%s gives %s no constraint table" % (source, cell))
+    if tables and not expected:
+        raise BetweenError("%s gives %s constraint tables that its description lacks" % (source, cell))
     return tables
 
 
@@ -180,7 +184,10 @@ def main(argv=None):
                 setting = Setting(cell, corner, args.netlist.format(cell=cell), header, args.cells_dir, args.work)
                 check_description(setting)
                 plan = make_plan(setting)
-                for n, table in enumerate(constraint_tables(text, cell, args.lib.format(corner=corner))):
+                expected = bool(plan.constraints())
+                if not expected:
+                    print("between: %s has no constraint at %s" % (cell, corner))
+                for n, table in enumerate(constraint_tables(text, cell, args.lib.format(corner=corner), expected)):
                     sides = sides_of(plan, table)
                     for x, y in points(table["index_1"], table["index_2"]):
                         folder = Path(args.work, corner, cell, "%s_%s_%s_%s" % (table["pin"], table["related"],

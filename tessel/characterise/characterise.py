@@ -85,8 +85,17 @@ def ports(setting):
 def _run(setting, folder, cases):
     plan = make_plan(setting)
     waves = simulate.run(folder, setting.netlist, setting.cell, ports(setting), CORNERS[setting.corner],
-                         cases, plan.outputs, sessions=Path(setting.work) / "sessions")
+                         cases, plan.outputs, sessions=Path(setting.work) / "sessions",
+                         supplies=plan.supply_voltages())
     return plan, waves
+
+
+def supply_current(plan, wave):
+    """Current of VDD and every other supply together; each of them sits at vdd."""
+    current = wave["i(vvdd)"]
+    for name in simulate.supply_currents(plan.supplies):
+        current = current + wave[name]
+    return current
 
 
 def accurate(case, accuracy):
@@ -122,8 +131,9 @@ def measure_event(plan, case, wave, event, load_pf):
     start, end = event["start"] * 1e-9, event["end"] * 1e-9
     t_in = measure.crossing(t, wave["v(%s)" % event["pin"].lower()], th["input"] * vdd,
                             event["rising"], start - 1e-12)
-    leak = measure.mean_power(t, wave["i(vvdd)"], vdd, start - QUIET_WINDOW_S, start - 0.02e-9)
-    energy = measure.supply_energy(t, wave["i(vvdd)"], vdd, start - 0.02e-9, end, leak)
+    current = supply_current(plan, wave)
+    leak = measure.mean_power(t, current, vdd, start - QUIET_WINDOW_S, start - 0.02e-9)
+    energy = measure.supply_energy(t, current, vdd, start - 0.02e-9, end, leak)
     charge = measure.input_charge(t, wave["i(v%s)" % event["pin"].lower()], start - 0.02e-9, end)
     result = {"charge_pc": charge * 1e12, "energy_pj": energy * 1e12}
     if event["out"]:
@@ -170,7 +180,7 @@ def task_leakage(setting, folder, state):
     plan, (wave,) = _run(setting, folder, [case])
     _check_expected(plan, case, wave)
     a, b = case.info["leak_window"]
-    return measure.mean_power(wave["time"], wave["i(vvdd)"], plan.vdd, a * 1e-9, b * 1e-9) * 1e12
+    return measure.mean_power(wave["time"], supply_current(plan, wave), plan.vdd, a * 1e-9, b * 1e-9) * 1e12
 
 
 def search(works, lo, hi, resolution=RESOLUTION_NS, seed=None, half_width=SEED_HALF_WIDTH_NS,

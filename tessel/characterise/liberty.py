@@ -128,6 +128,10 @@ def write_library(corner_name, header, cells, plans, figures, widths, generator)
         "  default_max_transition : %g;" % SLEWS_NS[-1],
         "  voltage_map (VDD, %g);" % corner.vdd,
         "  voltage_map (VSS, 0);",
+    ]
+    supplies = sorted({name for cell in cells for name in plans[cell].supply_voltages()})
+    lines += ["  voltage_map (%s, %g);" % (name, corner.vdd) for name in supplies]
+    lines += [
         "  operating_conditions (%s) {" % name,
         "    process : %g;" % header["nom_process"],
         "    temperature : %g;" % corner.temp,
@@ -167,25 +171,44 @@ def write_library(corner_name, header, cells, plans, figures, widths, generator)
     return "\n".join(lines)
 
 
+def pg_pins(plan):
+    """pg_pin groups: the unswitched supplies, then the switched ones, then VSS."""
+    lines = []
+    powers = ["VDD"] + list(plan.supplies)
+    for name in [p for p in powers if p not in plan.switched] + [p for p in powers if p in plan.switched]:
+        lines += ["    pg_pin (%s) {" % name, "      voltage_name : %s;" % name]
+        if name in plan.switched:
+            entry = plan.switched[name]
+            lines += ["      pg_type : internal_power;", "      direction : output;",
+                      '      switch_function : "%s";' % entry["switch_function"],
+                      '      pg_function : "%s";' % entry["pg_function"]]
+        else:
+            lines.append("      pg_type : primary_power;")
+        lines.append("    }")
+    return lines + ["    pg_pin (VSS) {", "      voltage_name : VSS;", "      pg_type : primary_ground;", "    }"]
+
+
 def cell_text(cell, plan, figures, width):
     lines = ["  cell (%s) {" % cell, "    area : %.4f;" % (width * ROW_HEIGHT_UM)]
+    if plan.switched:
+        lines.append("    switch_cell_type : %s;" % plan.switch_cell_type)
     leakage = figures["leakage"]
     lines.append("    cell_leakage_power : %.6g;" % (sum(v for _, v in leakage) / len(leakage)))
     for state, value in leakage:
         lines += ["    leakage_power () {", "      value : %.6g;" % value,
-                  '      when : "%s";' % _state_when(state), '      related_pg_pin : "VDD";', "    }"]
-    lines += ["    pg_pin (VDD) {", "      voltage_name : VDD;", "      pg_type : primary_power;", "    }",
-              "    pg_pin (VSS) {", "      voltage_name : VSS;", "      pg_type : primary_ground;", "    }",
-              "    ff (IQ, IQN) {"]
-    for key, value in plan.ff.items():
-        lines.append('      %s : "%s";' % (key, value))
-    lines.append("    }")
+                  '      when : "%s";' % _state_when(state), '      related_pg_pin : "%s";' % plan.power, "    }"]
+    lines += pg_pins(plan)
+    if plan.ff:
+        lines.append("    ff (IQ, IQN) {")
+        for key, value in plan.ff.items():
+            lines.append('      %s : "%s";' % (key, value))
+        lines.append("    }")
+    related = ['      related_power_pin : "%s";' % plan.power, '      related_ground_pin : "VSS";']
 
     # outputs
     for out in plan.outputs:
         lines += ["    pin (%s) {" % out, "      direction : output;",
-                  '      function : "%s";' % plan.function[out],
-                  '      related_power_pin : "VDD";', '      related_ground_pin : "VSS";',
+                  '      function : "%s";' % plan.function[out]] + related + [
                   "      max_capacitance : %g;" % MAX_CAPACITANCE_PF]
         for arc in figures["arcs"]:
             if arc["out"] != out:
@@ -230,8 +253,9 @@ def cell_text(cell, plan, figures, width):
         lines += ["    pin (%s) {" % pin, "      direction : input;"]
         if pin in plan.clocks:
             lines.append("      clock : true;")
-        lines += ['      related_power_pin : "VDD";', '      related_ground_pin : "VSS";',
-                  "      max_transition : %g;" % SLEWS_NS[-1],
+        if pin in plan.switch_pins():
+            lines.append("      switch_pin : true;")
+        lines += related + ["      max_transition : %g;" % SLEWS_NS[-1],
                   "      capacitance : %.6g;" % (sum(caps) / len(caps)),
                   "      rise_capacitance : %.6g;" % max(rise),
                   "      fall_capacitance : %.6g;" % max(fall)]

@@ -9,6 +9,8 @@ QUIET_NS = 0.4
 LEAKAGE_SETTLE_NS = 3000.0
 LEAKAGE_WINDOW_NS = 500.0
 STATE_NAMES = {"IQ", "IQN"}
+RAILS = ("VDD", "VSS")
+SUPPLY_LEVELS = ("vdd",)
 
 
 class DescriptionError(RuntimeError):
@@ -20,8 +22,17 @@ class Plan:
 
     A cell's plan names its inputs, outputs, clocks, function and ff group, and gives arcs(),
     arc_case(), pin_cases(), leakage_states(), leakage_case(), constraints(), constraint_case(),
-    widths(), width_case() and passive, the Liberty groups of input edges that switch no output."""
+    widths(), width_case() and passive, the Liberty groups of input edges that switch no output.
+
+    A cell with supply ports beyond VDD and VSS names them in supplies, each with its level. Every
+    supply has a source of its own at the corner's vdd, VDD included, and the current of each counts
+    in leakage and energy. power is the pg pin that powers the signal pins. A header names its
+    switched rail in switched, with the Liberty switch_function and pg_function of that pg pin."""
     constraint_when = {}
+    supplies = {}
+    power = "VDD"
+    switched = {}
+    switch_cell_type = "coarse_grain"
 
     def __init__(self, vdd, thresholds, pace):
         self.vdd = vdd
@@ -37,6 +48,20 @@ class Plan:
 
     def settle(self, load_pf):
         return self.pace * (0.8 + 12.0 * load_pf)
+
+    def supply_voltages(self):
+        """Each supply beyond VDD and VSS and its voltage at this corner."""
+        levels = {}
+        for name, level in dict(self.supplies).items():
+            if level not in SUPPLY_LEVELS:
+                raise DescriptionError("%s's supply %s is at %r; only %s is served"
+                                       % (self.cell, name, level, " or ".join(SUPPLY_LEVELS)))
+            levels[name] = self.vdd
+        return levels
+
+    def switch_pins(self):
+        """Inputs that a switched supply's switch_function names."""
+        return set().union(*[_names(entry["switch_function"]) for entry in self.switched.values()])
 
     def _leakage(self, d, t, expect):
         """Hold the state long enough for the slow tail of the supply current to settle."""
@@ -61,9 +86,44 @@ def _names(expression):
     return set(re.findall(r"[A-Za-z_]\w*", expression or "")) - STATE_NAMES
 
 
+def _validate_supplies(plan, ports):
+    supplies = dict(plan.supplies)
+    switched = {pin: dict(entry) for pin, entry in dict(plan.switched).items()}
+    plan.supply_voltages()
+    for name in supplies:
+        if name in RAILS:
+            raise DescriptionError("%s names %s as a supply; VDD and VSS always have one" % (plan.cell, name))
+        if name not in ports:
+            raise DescriptionError("%s's description names supply %s, which the cell lacks" % (plan.cell, name))
+    powers = {"VDD"} | set(supplies)
+    if plan.power not in powers:
+        raise DescriptionError("%s's signal pins are powered from %s, which is no supply" % (plan.cell, plan.power))
+    for pin, entry in switched.items():
+        if pin not in powers or pin == plan.power:
+            raise DescriptionError("%s switches %s, which is no supply apart from the one that powers its pins"
+                                   % (plan.cell, pin))
+        if sorted(entry) != ["pg_function", "switch_function"]:
+            raise DescriptionError("%s's switched %s needs exactly switch_function and pg_function" % (plan.cell, pin))
+        if entry["pg_function"] not in powers - set(switched):
+            raise DescriptionError("%s's switched %s takes its power from %s, which is no unswitched supply"
+                                   % (plan.cell, pin, entry["pg_function"]))
+        names = _names(entry["switch_function"])
+        if not isinstance(entry["switch_function"], str) or not names:
+            raise DescriptionError("%s's switched %s has no switch_function" % (plan.cell, pin))
+        for name in sorted(names):
+            if name not in plan.inputs:
+                raise DescriptionError("%s's switch_function of %s names %s, which is no input"
+                                       % (plan.cell, pin, name))
+    return set(supplies)
+
+
 def validate(plan, ports):
     """Refuse a description that names a pin the cell lacks or leaves a group out."""
-    signals = set(ports) - {"VDD", "VSS"}
+    try:
+        supplies = _validate_supplies(plan, ports)
+    except (AttributeError, KeyError, TypeError, ValueError) as error:
+        raise DescriptionError("%s's supplies are garbled: %s" % (plan.cell, error)) from None
+    signals = set(ports) - set(RAILS) - supplies
     used = {}
 
     def use(where, names):
@@ -96,9 +156,9 @@ def validate(plan, ports):
         if name not in signals:
             raise DescriptionError("%s's description names %s (in %s), which the cell lacks"
                                    % (plan.cell, name, where))
-    for pin in signals:
+    for pin in sorted(signals):
         if pin not in plan.inputs and pin not in plan.outputs:
-            raise DescriptionError("%s's description gives %s no direction" % (plan.cell, pin))
+            raise DescriptionError("%s's description gives %s no direction and names it no supply" % (plan.cell, pin))
 
 
 def description_path(cell, cells_dir="cells"):

@@ -71,7 +71,7 @@ def subcircuit_ports(netlist, cell):
     raise SimulationError("%s holds no subcircuit %s" % (netlist, cell))
 
 
-def _check_cases(cases, inputs, ports, outputs):
+def _check_cases(cases, inputs, ports, outputs, supplies=()):
     for case in cases:
         if sorted(case.waves) != inputs:
             raise SimulationError("cases of one run drive different inputs")
@@ -81,13 +81,15 @@ def _check_cases(cases, inputs, ports, outputs):
                 raise SimulationError("points of %s are not in time order" % pin)
         if case.gear != cases[0].gear:
             raise SimulationError("cases of one run ask for different integration methods")
-    missing = [p for p in ports if p not in inputs and p not in outputs and p not in ("VDD", "VSS")]
+    missing = [p for p in ports if p not in inputs and p not in outputs and p not in ("VDD", "VSS")
+               and p not in supplies]
     if missing:
         raise SimulationError("ports with no source or load: %s" % " ".join(missing))
 
 
-def circuit_text(netlist, cell, ports, corner, inputs, outputs, gear):
-    """The circuit that a session loads once; every case alters its sources and loads."""
+def circuit_text(netlist, cell, ports, corner, inputs, outputs, gear, supplies=None):
+    """The circuit that a session loads once; every case alters its sources and loads.
+    supplies maps each supply port beyond VDD and VSS to its voltage."""
     lines = ["* tessel characterisation of %s at %s" % (cell, corner.name),
              ".lib cornerMOSlv.lib %s" % corner.models,
              ".include %s" % Path(netlist).resolve(),
@@ -99,6 +101,8 @@ def circuit_text(netlist, cell, ports, corner, inputs, outputs, gear):
         lines.append(".option method=gear")
     lines.append("vvdd VDD 0 %g" % corner.vdd)
     lines.append("vvss VSS 0 0")
+    for name, voltage in (supplies or {}).items():
+        lines.append("v%s %s 0 %g" % (name.lower(), name, voltage))
     for pin in inputs:
         lines.append("v%s %s 0 pwl(0 0)" % (pin.lower(), pin))
     for pin in outputs:
@@ -107,12 +111,17 @@ def circuit_text(netlist, cell, ports, corner, inputs, outputs, gear):
     return lines
 
 
-def vector_names(inputs, outputs):
+def vector_names(inputs, outputs, supplies=()):
     vectors = ["v(%s)" % p.lower() for p in list(inputs) + list(outputs)]
-    return vectors + ["i(vvdd)"] + ["i(v%s)" % p.lower() for p in inputs]
+    return vectors + ["i(vvdd)"] + supply_currents(supplies) + ["i(v%s)" % p.lower() for p in inputs]
 
 
-def case_commands(case, n, folder, inputs, outputs):
+def supply_currents(supplies):
+    """Vectors of the source currents of the supplies beyond VDD and VSS."""
+    return ["i(v%s)" % name.lower() for name in supplies]
+
+
+def case_commands(case, n, folder, inputs, outputs, supplies=()):
     """Control lines that simulate one case and write it to folder/caseN.txt."""
     out = Path(folder).resolve() / ("case%d.txt" % n)
     if re.search(r"\s", str(out)):
@@ -127,7 +136,7 @@ def case_commands(case, n, folder, inputs, outputs):
     tran = "tran %.4g %.6g" % (case.tstep, case.tstop)
     if case.max_step is not None:
         tran += " 0 %.4g" % case.max_step
-    lines += [tran, "wrdata %s %s" % (out, " ".join(vector_names(inputs, outputs))), "destroy all"]
+    lines += [tran, "wrdata %s %s" % (out, " ".join(vector_names(inputs, outputs, supplies))), "destroy all"]
     return lines
 
 
@@ -277,21 +286,22 @@ def close_sessions():
         old.close()
 
 
-def run(folder, netlist, cell, ports, corner, cases, outputs, sessions="build/char/sessions"):
+def run(folder, netlist, cell, ports, corner, cases, outputs, sessions="build/char/sessions", supplies=None):
     """Simulate the cases in this worker's ngspice for the circuit and return one waveform dict
     per case. The folder gets the run's own deck, its log and its usage."""
     if not cases:
         raise SimulationError("a run needs at least one case")
     inputs = sorted(cases[0].waves)
-    _check_cases(cases, inputs, ports, outputs)
-    circuit = circuit_text(netlist, cell, ports, corner, inputs, outputs, cases[0].gear)
+    supplies = dict(supplies or {})
+    _check_cases(cases, inputs, ports, outputs, supplies)
+    circuit = circuit_text(netlist, cell, ports, corner, inputs, outputs, cases[0].gear, supplies)
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     for old in folder.glob("case*.txt"):
         old.unlink()
     commands = []
     for n, case in enumerate(cases):
-        commands += case_commands(case, n, folder, inputs, outputs)
+        commands += case_commands(case, n, folder, inputs, outputs, supplies)
     write_deck(folder, circuit, commands)
 
     before = 0.0
@@ -307,5 +317,5 @@ def run(folder, netlist, cell, ports, corner, cases, outputs, sessions="build/ch
         check_log(log)
     except SimulationError as error:
         raise SimulationError("%s in %s" % (error, folder)) from None
-    vectors = vector_names(inputs, outputs)
+    vectors = vector_names(inputs, outputs, supplies)
     return [read_waveform(folder / ("case%d.txt" % n), vectors) for n in range(len(cases))]

@@ -12,7 +12,7 @@ NOMINAL = {
 }
 
 
-def kit_like_cell(layout, name, width=1440, notch=False, **changes):
+def kit_like_cell(layout, name, width=1440, notch=False, reach=(240, 240), **changes):
     """A cell with the rails, ties and wells of a kit cell, in dbu; changes override NOMINAL."""
     spec = dict(NOMINAL, **changes)
     cell = layout.create_cell(name)
@@ -32,7 +32,7 @@ def kit_like_cell(layout, name, width=1440, notch=False, **changes):
 
     if spec["nwell"] is not None:
         bottom, top = spec["nwell"]
-        box((31, 0), -240, bottom, width + 240, top)
+        box((31, 0), -reach[0], bottom, width + reach[1], top)
 
     half = spec["psd_tap"]
     box((14, 0), -70, -half, width + 70, half)

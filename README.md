@@ -1,14 +1,15 @@
 # tessel-count
 
-tessel-count is a cell library and a shuttle test die on IHP SG13G2 for the read-out of a power-pulsed photon-counting pixel. A current-mode half (a MOS CML port of the HLO flip-flop) gives speed, and a CMOS half of double-height row cells gives low standby current. This release holds the double-height template, the first two row cells, the pixel (the library's routed block) and the CML T flip-flop hlo_tff.
+tessel-count is a cell library and a shuttle test die on IHP SG13G2 for the read-out of a power-pulsed photon-counting pixel. A current-mode half (a MOS CML port of the HLO flip-flop) gives speed, and a CMOS half of double-height row cells gives low standby current. This release holds the double-height template, three row cells (the counter bit, the hit latch and the header switch), the pixel (the library's routed block) and the CML T flip-flop hlo_tff.
 
 | Cell | Function | Ports |
 |---|---|---|
 | dh_cntbit | ripple counter bit that becomes a shift-register bit in read-out, rising edge. Count mode (SHIFT low): clock CNT, D = !Q. Shift mode (SHIFT high): clock SCK, D = SI | CNT, SI, SCK, SHIFT, Q, VDD, VSS |
 | dh_hitlatch | a rising HIT edge sets P, which stays high until CLR. The pixel makes its count pulse by feeding CLR from P through a delay | HIT, CLR, P, VDD, VSS |
+| dh_pswitch | header switch: a PMOS from the always-on VDDG to the middle rail VDD, off while SLEEP is high. SLEEP_O is SLEEP buffered on VDDG for a daisy chain. VDDG enters on Metal2 | SLEEP, SLEEP_O, VDDG, VDD, VSS |
 | hlo_tff | MOS CML T flip-flop after the HLO-FF: Q toggles on each rising CK, RST gives state 0, SLEEP cuts every tail and sends Q and Q_N to VDD. A LEF block (CLASS BLOCK), biased through VBN on Metal3 | CK, CK_N, Q, Q_N, SLEEP, RST, VBN, VDD, VSS |
 
-The two row cells are 7.56 um high on their own 0.48 um site, TesselDoubleSite, and sit in the kit's 3.78 um rows beside sg13g2_stdcell. Their rails are VSS at the bottom and the top and VDD in the middle, on Metal1, and each cell ties its own wells.
+The row cells are 7.56 um high on their own 0.48 um site, TesselDoubleSite, and sit in the kit's 3.78 um rows beside sg13g2_stdcell. Their rails are VSS at the bottom and the top and VDD in the middle, on Metal1, and each cell ties its own wells. dh_pswitch's PMOS sit in an NWell island tied to VDDG, inset from the cell's sides by the kit's NW.b1 spacing and the furthest reach of a neighbour's NWell. doc/pswitch.rst gives its header study and the choice of a 6 um minimum-length sg13_lv_pmos header.
 
 dh_cntbit muxes its clock inside the cell, so a change of SHIFT is a clock edge whenever the newly selected clock is high. SHIFT may rise only while SCK is low, and may fall only while SCK is low after a complete zero-filling read-out, when every CNT is low.
 
@@ -23,19 +24,20 @@ On a fresh machine of the project's kind, from the repository's root:
     make                 # builds every view and the pixel, signs both off, prints signoff/pending
     bash .ci/run         # installs what the project uses and runs the tests (make test)
 
-`make test` builds every cell from source, extracts the cells and characterises the row cells, runs the pair-symmetry deck rules/pair_symmetry.drc on every CML block (`make symmetry`), checks the constraints between Liberty's grid points (`make between`), places and routes the pixel and maps pixel_kit (`make pixel pixel-kit`), runs pytest, then `signoff run signoff/tessel.toml` and `signoff run signoff/pixel.toml`, and ends by printing `signoff/pending`. The hold and divider benches of signoff/tessel.toml (`python3 -m tessel.hold`, `python3 -m tessel.divider`) simulate the extracted hlo_tff at both corners. The read-out bench of signoff/pixel.toml (`python3 -m tessel.readout`) simulates the extracted pixel and pixel_kit at every corner, and its planted fault routes a changed pixel again. `make commit-views` copies rebuilt LEF and Liberty over the committed views in lef/ and lib/, which signoff compares with the rebuilt ones.
+`make test` builds every cell from source, extracts the cells and characterises the row cells, runs the pair-symmetry deck rules/pair_symmetry.drc on every CML block (`make symmetry`) and the outer-rail ground deck rules/outer_rail_ground.drc on every double-height cell (`make outer-rails`), checks the constraints between Liberty's grid points (`make between`), places and routes the pixel and maps pixel_kit (`make pixel pixel-kit`), runs pytest, then `signoff run signoff/tessel.toml` and `signoff run signoff/pixel.toml`, and ends by printing `signoff/pending`. The hold and divider benches of signoff/tessel.toml (`python3 -m tessel.hold`, `python3 -m tessel.divider`) simulate the extracted hlo_tff at both corners, and its switch bench (`python3 -m tessel.switch`) the extracted dh_pswitch. The read-out bench of signoff/pixel.toml (`python3 -m tessel.readout`) simulates the extracted pixel and pixel_kit at every corner, and its planted fault routes a changed pixel again. `make commit-views` copies rebuilt LEF and Liberty over the committed views in lef/ and lib/, which signoff compares with the rebuilt ones.
 
-Two more targets are for developers and are not part of the tests. `make bench-char` characterises every cell afresh in build/bench-char and prints, for each cell and corner, the ngspice runs, transients and processes and their CPU seconds. `make compare-char` repeats one constraint and one pulse width of each cell with the earlier full-range bisection and compares them with the Liberty that `make lib` wrote. `make pixel-kit-place` places pixel_kit with ORFS for the area comparison in doc/pixel.rst. `make boundary` builds and extracts hlo_tff at each WL/WR from 0.3 to 0.8 and runs the hold bench on each (signoff/sweep.toml), and `make headroom` prints the operating points, stage gains and swing of the extracted hlo_tff at the slow corner.
+Two more targets are for developers and are not part of the tests. `make bench-char` characterises every cell afresh in build/bench-char and prints, for each cell and corner, the ngspice runs, transients and processes and their CPU seconds. `make compare-char` repeats one constraint and one pulse width of each cell with the earlier full-range bisection and compares them with the Liberty that `make lib` wrote. `make pixel-kit-place` places pixel_kit with ORFS for the area comparison in doc/pixel.rst. `make boundary` builds and extracts hlo_tff at each WL/WR from 0.3 to 0.8 and runs the hold bench on each (signoff/sweep.toml), and `make headroom` prints the operating points, stage gains and swing of the extracted hlo_tff at the slow corner. `make header-study` runs the dh_pswitch header study of doc/pswitch.rst (about an hour of CPU, with `HEADER_JOBS` ngspice runs at once).
 
 ## Tools
 
 | Tool | Used for |
 |---|---|
 | signoff | the project's sign-off: DRC, abutment, LVS, extraction, LEF, originality, logic, Liberty and arcs checks, our spec rows and planted faults. Only a last line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is on the pending list |
-| KLayout 0.30 | the Ruby layout generators (`klayout -b` with the kit's PCell library), the Python template measurement and LEF writer, and the Ruby pair-symmetry deck |
-| ngspice 45 | characterisation and the read-out, hold, divider and headroom benches, with the kit's PSP models |
+| KLayout 0.30 | the Ruby layout generators (`klayout -b` with the kit's PCell library), the Python template measurement and LEF writer, and the Ruby pair-symmetry and outer-rail ground decks |
+| ngspice 45 | characterisation, the read-out, hold, divider, switch and headroom benches and the header study, with the kit's PSP models |
 | OpenROAD-flow-scripts | placing and routing the pixel on the ihp-sg13g2 platform (`$FLOW_HOME`), with OpenROAD 26Q2 |
 | Yosys | mapping pixel_kit onto the kit's cells (and the flow's own synthesis) |
+| OpenSTA 3.1 (sta) | a test reads our Liberty, with dh_pswitch's switch-cell groups, and must see no warning |
 | Python 3.11 | the tools in tessel/, with PyYAML, klayout and liberty-parser, and pytest |
 | Icarus Verilog | the Verilog models, and the read-out bench's expected words |
 | IHP SG13G2 0.3.0 | the kit, in `$PDK_ROOT/ihp-sg13g2` |
@@ -46,12 +48,12 @@ Two more targets are for developers and are not part of the tests. `make bench-c
 |---|---|
 | cells/CELL/ | the generator (CELL.rb), sizes (CELL.yaml), schematic template (CELL.spice.in), Verilog model (CELL.v) and characterisation description (CELL_char.py) |
 | layout/ | the Ruby template, device and routing helpers, and the CML block generator (cml.rb) |
-| rules/ | the KLayout pair-symmetry deck |
+| rules/ | the KLayout pair-symmetry and outer-rail ground decks |
 | blocks/ | the pixel's Verilog, ORFS configuration, constraints and grid scripts, and pixel_kit's Verilog and Yosys script |
-| tessel/ | template measurement, schematic writer, LEF writer, characteriser with its between-points check, specify writer, Verilog to SPICE netlist writer, followpin rails check, read-out, hold and divider benches, static boundary and headroom tools |
+| tessel/ | template measurement, schematic writer, LEF writer, characteriser with its between-points check, specify writer, Verilog to SPICE netlist writer, followpin rails check, read-out, hold and divider benches, static boundary and headroom tools, switch bench and header study |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | lef/, lib/ | committed LEF and Liberty views |
-| doc/ | the design review table, the template numbers, the comparison with the kit's cells, the pixel and the hlo_tff study |
+| doc/ | the design review table, the template numbers, the comparison with the kit's cells, the pixel, the hlo_tff study and the dh_pswitch header study |
 | tests/ | pytest tests, inputs we wrote (cases/), files from elsewhere (fixtures/) and planted faults (faults/) |
 
 Nothing under build/ is committed.
