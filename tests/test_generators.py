@@ -2,7 +2,6 @@
 import os
 import shutil
 import subprocess
-import sys
 from pathlib import Path
 
 import klayout.db as db
@@ -91,15 +90,6 @@ def klayout():
     assert path, "klayout is not on PATH"
     assert AUTORUN.is_file(), "the kit's autorun macro %s is missing" % AUTORUN
     return path
-
-
-@pytest.fixture(scope="module")
-def template_file(tmp_path_factory):
-    out = tmp_path_factory.mktemp("template") / "template.yaml"
-    result = subprocess.run([sys.executable, "-m", "tessel.template", "--out", str(out)], cwd=ROOT,
-                            capture_output=True, text=True)
-    assert result.returncode == 0, result.stderr
-    return out
 
 
 def generate(script, out, template, cwd=ROOT):

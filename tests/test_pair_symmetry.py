@@ -1,12 +1,12 @@
 """Tests of the differential pair symmetry deck."""
 import re
-import shutil
-import subprocess
 import sys
 from pathlib import Path
 
 import klayout.rdb as rdb
 import pytest
+
+import decks
 
 sys.path.insert(0, str(Path(__file__).parent / "cases"))
 import pair_symmetry_cases as cases  # noqa: E402
@@ -17,16 +17,7 @@ SUMMARY = re.compile(r"pair_symmetry: (\d+) pairs, (\d+) asymmetric$")
 
 
 def run_deck(tmp_path, *definitions):
-    """Run the deck with -rd definitions; returns its exit status and its lines of output."""
-    klayout = shutil.which("klayout")
-    assert klayout, "klayout is not on PATH"
-    command = [klayout, "-b", "-r", str(DECK)]
-    for definition in definitions:
-        command += ["-rd", definition]
-    result = subprocess.run(command, cwd=tmp_path, capture_output=True, text=True, timeout=300)
-    lines = result.stdout.splitlines()
-    assert lines, "the deck printed nothing, stderr: %s" % result.stderr
-    return result.returncode, lines
+    return decks.run_deck(DECK, tmp_path, *definitions)
 
 
 def check(tmp_path, gds, cell):

@@ -3,7 +3,6 @@ import json
 import os
 import shutil
 import subprocess
-import sys
 from pathlib import Path
 
 import klayout.db as db
@@ -21,15 +20,6 @@ BOUNDARY = (189, 4)
 NWELL = (31, 0)
 THICK_OXIDE = (44, 0)
 TEXTS = {(8, 25): "Metal1", (10, 25): "Metal2"}
-
-
-@pytest.fixture(scope="module")
-def template_file(tmp_path_factory):
-    out = tmp_path_factory.mktemp("template") / "template.yaml"
-    result = subprocess.run([sys.executable, "-m", "tessel.template", "--out", str(out)], cwd=ROOT,
-                            capture_output=True, text=True)
-    assert result.returncode == 0, result.stderr
-    return out
 
 
 def generate(out, template, sizes=None):
