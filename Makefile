@@ -183,8 +183,9 @@ commit-views: lef lib
 	cp $(LIBS) lib/
 	$(PYTHON) -m tessel.specify $(CELLS)
 
+# the tests are spread over JOBS processes
 pytest: schematic gds extract pixel
-	$(PYTHON) -m pytest -q
+	$(PYTHON) -m pytest -q -n $(JOBS)
 
 signoff: views pixel pixel-kit
 	signoff run signoff/tessel.toml

@@ -1,43 +1,32 @@
 """Static boundary of hlo_tff: the least WL/WR at which the extracted cell holds through the hold bench."""
 import argparse
 import os
-import re
 import shutil
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
-from pathlib import Path
 
 import yaml
 
-ROOT = Path(__file__).resolve().parent.parent
-CELL = "hlo_tff"
+from tessel import bench
+
+ROOT = bench.ROOT
+CELL = bench.HLO_CELL
 CORNERS = ("typ_1p20V_25C", "slow_1p08V_125C")
 RATIOS = ("0.3", "0.35", "0.4", "0.45", "0.5", "0.55", "0.6", "0.7", "0.8")
-AUTORUN = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/klayout/tech/pymacros/autorun.lym"
+AUTORUN = bench.KIT / "libs.tech/klayout/tech/pymacros/autorun.lym"
 # the locked hold rows: no count error, and at least 50 mV held
 HELD_LIMIT_MV = 50.0
-FIGURE = re.compile(r"^(count_errors|held_diff_mv) = (\S+)$")
+FIGURES = ("count_errors", "held_diff_mv")
 
 
-class BoundaryError(RuntimeError):
+class BoundaryError(bench.BenchError):
     pass
 
 
 def read_figures(text):
     """count_errors and held_diff_mv from the hold bench's output; both must be there and numbers."""
-    found = {}
-    for line in text.splitlines():
-        match = FIGURE.match(line.strip())
-        if match:
-            try:
-                found[match.group(1)] = float(match.group(2))
-            except ValueError:
-                raise BoundaryError("unreadable figure line: %s" % line.strip()) from None
-    missing = sorted({"count_errors", "held_diff_mv"} - set(found))
-    if missing:
-        raise BoundaryError("the hold bench printed no %s" % " or ".join(missing))
-    return found
+    return bench.read_values(text, FIGURES)
 
 
 def is_static(figures):
@@ -126,7 +115,7 @@ def main(argv=None):
         for corner in CORNERS:
             least = boundary({r: is_static(found[(r, corner)]) for r in args.ratios})
             lines.append("boundary_%s = %s" % (corner, least))
-    except BoundaryError as error:
+    except bench.BenchError as error:
         print("boundary failed: %s" % error, file=sys.stderr)
         return 2
     (work / "boundary.txt").write_text("\n".join(lines) + "\n")

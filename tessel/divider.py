@@ -2,27 +2,23 @@
 import subprocess
 import sys
 from dataclasses import dataclass
-from pathlib import Path
 
-from tessel import hold, readout
+from tessel import bench
 
-ROOT = hold.ROOT
-CELL = hold.CELL
+CELL = bench.HLO_CELL
+PORTS = bench.HLO_PORTS
 PROBES = ["v(q1)", "v(q1_n)", "v(q2)", "v(q2_n)"]
 STAGES = (("stage 1", "v(q1)", "v(q1_n)"), ("stage 2", "v(q2)", "v(q2_n)"))
 
 # timing in ps
 PERIOD = 20000
 HALF = PERIOD // 2
+SLEW = 50
+LEAD = 100
 CYCLES = 32
-START = hold.START
-SETTLE = hold.SETTLE
-LEAD = hold.LEAD
-MAX_STEP = hold.MAX_STEP
-
-
-class DividerError(RuntimeError):
-    pass
+START = 5000
+SETTLE = 10000
+MAX_STEP = 50
 
 
 @dataclass
@@ -62,28 +58,32 @@ def clock_changes(run):
     return [change for time in run.rises for change in ((time, 1), (time + HALF, 0))]
 
 
+def source(name, node, changes, low, high, initial):
+    """A PWL source from (ps, level) changes; every change starts at its time and lasts SLEW."""
+    return bench.pwl(name, node, bench.levels(changes, low, high, initial, SLEW))
+
+
 def deck(run, netlist, ports, corner, wave):
     """A batch deck of two cells in series that writes both stages' outputs to wave."""
     vdd = corner["vdd"]
-    lines = hold.preamble("* tessel divider bench: %s at %s" % (CELL, corner["name"]), netlist, corner)
-    lines += hold.pwl("vck", "CK", clock_changes(run), vdd - hold.SWING, vdd, 0)
-    lines += hold.pwl("vck_n", "CK_N", clock_changes(run), vdd, vdd - hold.SWING, 0)
-    lines += hold.pwl("vsleep", "SLEEP", [(run.sleep_falls, 0)], 0, vdd, 1)
-    lines += hold.pwl("vrst", "RST", [(run.reset_falls, 0)], 0, vdd, 1)
+    low = vdd - bench.CML_SWING
+    lines = bench.preamble("* tessel divider bench: %s at %s" % (CELL, corner["name"]), corner, [netlist], res=True)
+    lines += bench.supplies(vdd) + ["* bias fixture"] + bench.cell_fixture(CELL)
+    lines += source("vck", "CK", clock_changes(run), low, vdd, 0)
+    lines += source("vck_n", "CK_N", clock_changes(run), vdd, low, 0)
+    lines += source("vsleep", "SLEEP", [(run.sleep_falls, 0)], 0, vdd, 1)
+    lines += source("vrst", "RST", [(run.reset_falls, 0)], 0, vdd, 1)
     shared = {"SLEEP": "SLEEP", "RST": "RST", "VBN": "VBN", "VDD": "VDD", "VSS": "VSS"}
     first = dict(shared, CK="CK", CK_N="CK_N", Q="Q1", Q_N="Q1_N")
     second = dict(shared, CK="Q1", CK_N="Q1_N", Q="Q2", Q_N="Q2_N")
-    lines += [hold.instance("x1", ports, first), hold.instance("x2", ports, second),
-              "cq2 Q2 0 %g" % hold.Q_LOAD_F, "cq2_n Q2_N 0 %g" % hold.Q_LOAD_F]
-    return "\n".join(lines + hold.control(PROBES, wave, run.end, MAX_STEP))
+    lines += [bench.instance("x1", CELL, ports, first), bench.instance("x2", CELL, ports, second),
+              "cq2 Q2 0 %g" % bench.Q_LOAD_F, "cq2_n Q2_N 0 %g" % bench.Q_LOAD_F]
+    return "\n".join(lines + bench.control(bench.tran(MAX_STEP, run.end), PROBES, wave))
 
 
 def read_stages(path, stop):
     """Both stages' outputs as ngspice wrote them, up to the end of the sequence (ps)."""
-    try:
-        return hold.read_probes(path, PROBES, stop)
-    except hold.HoldError as error:
-        raise DividerError(str(error)) from None
+    return bench.read_probes(path, PROBES, stop)
 
 
 def evaluate(waveform, samples):
@@ -91,8 +91,8 @@ def evaluate(waveform, samples):
     errors = []
     for sample in samples:
         for (stage, q, q_n), state in zip(STAGES, sample.states):
-            difference = hold.at(waveform, q, sample.time) - hold.at(waveform, q_n, sample.time)
-            reason = hold.differential_error(difference, state)
+            difference = bench.at(waveform, q, sample.time) - bench.at(waveform, q_n, sample.time)
+            reason = bench.differential_error(difference, state)
             if reason:
                 errors.append("%-15s %-7s %9.3f ns  expected Q %d  Q - Q_N %+.0f mV %s  ERROR"
                               % (sample.label, stage, sample.time / 1000, state, difference * 1000, reason))
@@ -100,27 +100,22 @@ def evaluate(waveform, samples):
 
 
 def main(argv=None):
-    args = hold.bench_arguments("divider", __doc__, argv)
-
     try:
-        if not args.netlist:
-            raise DividerError("no netlist: give --netlist or set SIGNOFF_NETLIST")
-        corner = readout.corner_of(args.corner, args.header, hold.LIMITS)
-        folder = Path(args.folder or ROOT / "build/divider" / args.corner)
-        folder.mkdir(parents=True, exist_ok=True)
-        ports = readout.subcircuit_ports(args.netlist, CELL, hold.PORTS)
+        args = bench.arguments("divider", __doc__, argv, "netlist that holds hlo_tff")
+        corner = bench.corner_of(args.corner, args.header)
+        ports = bench.subcircuit_ports(args.netlist, CELL, PORTS)
         run = sequence()
         name = "divider_%s" % CELL
-        wave = readout.wave_file(folder, name)
-        cpu = readout.run_deck(deck(run, args.netlist, ports, corner, wave), folder, name)
+        wave = bench.wave_file(args.folder, name)
+        _, cpu = bench.run_deck(deck(run, args.netlist, ports, corner, wave), args.folder, name)
         errors = evaluate(read_stages(wave, run.end), run.samples)
-    except (DividerError, hold.HoldError, readout.ReadoutError, OSError, subprocess.SubprocessError) as error:
+    except (bench.BenchError, OSError, subprocess.SubprocessError) as error:
         print("divider failed: %s" % error, file=sys.stderr)
         return 2
 
     lines = errors + ["%s: ngspice %.1f s CPU for %.0f ns at %s" % (CELL, cpu, run.end / 1000, corner["name"]),
                       "count_errors = %d" % len(errors)]
-    (folder / "divider.txt").write_text("\n".join(lines) + "\n")
+    (args.folder / "divider.txt").write_text("\n".join(lines) + "\n")
     print("\n".join(lines))
     return 0
 

@@ -7,7 +7,6 @@ import math
 import os
 import re
 import resource
-import shutil
 import subprocess
 import sys
 import tempfile
@@ -19,18 +18,17 @@ import klayout.db as db
 import numpy as np
 import yaml
 
-from tessel import headroom, readout
-from tessel.characterise.simulate import SEED, SimulationError, check_log
+from tessel import bench
 from tessel.schematic import fill
 
-ROOT = Path(__file__).resolve().parent.parent
-CELL = "dh_pswitch"
+ROOT = bench.ROOT
+CELL = bench.SWITCH_CELL
 CELL_DIR = ROOT / "cells" / CELL
-CELL_PORTS = ("SLEEP", "SLEEP_O", "VDDG", "VDD", "VSS")
+CELL_PORTS = bench.SWITCH_PORTS
 PIXEL_NETLIST = ROOT / "build/extracted/pixel.spice"
 KIT_PIXEL_NETLIST = ROOT / "build/pixel_kit/pixel_kit.spice"
 TEMPLATE_YAML = ROOT / "build/template/template.yaml"
-KIT = readout.KIT
+KIT = bench.KIT
 KIT_TECH = KIT / "libs.tech/klayout/python/sg13g2_pycell_lib/sg13g2_tech.json"
 AUTORUN = KIT / "libs.tech/klayout/tech/pymacros/autorun.lym"
 CORNERS = ("typ_1p20V_25C", "slow_1p08V_125C")
@@ -48,7 +46,6 @@ KINDS = {
 WIDTHS = (2, 4, 6, 8, 12)
 MAX_FINGER = 1.2
 LEAST_LENGTH = {"sg13_lv_pmos": "pmos_minL", "sg13_hv_pmos": "pmosHV_minL"}
-CORNER_LIBRARY = {"sg13_lv": "cornerMOSlv.lib", "sg13_hv": "cornerMOShv.lib"}
 
 # counting stimulus in ps: eight SCK cycles shift zeros in, then HITS hits with SHUTTER high
 SLEW = 100
@@ -69,7 +66,7 @@ TOLERANCE = 1.25
 WEAK_STEP = 0.1
 
 
-class HeaderError(RuntimeError):
+class HeaderError(bench.BenchError):
     pass
 
 
@@ -162,48 +159,19 @@ def family(model):
     return model.rsplit("_", 1)[0]
 
 
-def preamble(title, corner, models, transient):
-    lines = ["* " + title]
-    for name in sorted({family(m) for m in models}):
-        if name not in CORNER_LIBRARY:
-            raise HeaderError("no corner library is known for %s" % name)
-        lines.append(".lib %s mos_%s" % (CORNER_LIBRARY[name], corner["process"]))
-    lines.append(".temp %g" % corner["temp"])
+def preamble(title, corner, models, transient, options=""):
+    """Title, the corner's libraries of the models' families, its temperature and the options."""
+    families = sorted({family(m) for m in models})
+    # An operating point takes no node shunt, because the read-out bench's 100 Gohm shunts
+    # would add 12 pA a node at 1.2 V.
     if transient:
-        lines.append(".option num_threads=1 klu method=gear vntol=5e-5 abstol=1e-11 rshunt=1e11")
-    else:
-        # No node shunt here: the read-out bench's 100 Gohm shunts would add 12 pA a node at 1.2 V.
-        lines.append(".option num_threads=1")
-    return lines
+        options = (bench.ROBUST + " " + options).strip()
+    return bench.preamble(title, corner, options=options, families=families)
 
 
-def control(analysis, probes, wave=None):
-    lines = [".control", "set num_threads=1", "set rndseed=%d" % SEED, "set wr_singlescale", "set wr_vecnames",
-             analysis]
-    if wave:
-        lines.append("wrdata %s %s" % (wave, " ".join(probes)))
-    else:
-        lines += ["print %s" % probe for probe in probes]
-    return lines + ["quit", ".endc", ".end", ""]
-
-
-def instance(name, cell, ports, nets):
-    return "%s %s %s" % (name, " ".join(nets[port] for port in ports), cell)
-
-
-def pwl(changes, vdd):
-    """PWL points in seconds and volts; a change at time 0 sets the start level, any other lasts SLEW."""
-    level = 0
-    points = []
-    for time, new in changes:
-        if time == 0:
-            level = new
-            continue
-        points += [(time, level), (time + SLEW, new)]
-        level = new
-    start = changes[0][1] if changes and changes[0][0] == 0 else 0
-    points = [(0, start)] + points
-    return " ".join("%.12g %g" % (time * 1e-12, value * vdd) for time, value in points)
+def source(name, node, changes, vdd):
+    """A PWL source from (ps, level) changes; a change at time 0 sets the start level, any other lasts SLEW."""
+    return bench.pwl(name, node, bench.levels(changes, 0, vdd, 0, SLEW))
 
 
 def counting_edges():
@@ -220,53 +188,52 @@ def counting_edges():
 
 def input_sources(edges, vdd):
     lines = []
-    for signal in readout.INPUTS:
+    for signal in bench.PIXEL_INPUTS:
         changes = sorted((time, level) for time, name, level in edges if name == signal)
-        lines.append("v%s %s 0 pwl(%s)" % (signal.lower(), signal, pwl(changes, vdd)))
+        lines += source("v%s" % signal.lower(), signal, changes, vdd)
     return lines
 
 
 def pixel_lines(netlist, pixel_ports):
-    return [".include %s" % Path(netlist).resolve(), ".include %s" % readout.KIT_SPICE,
-            "cso SO 0 %g" % readout.SO_LOAD_F,
-            instance("xpixel", "pixel", pixel_ports, {port: port.upper() for port in pixel_ports})]
+    return [".include %s" % Path(netlist).resolve(), ".include %s" % bench.KIT_SPICE,
+            "cso SO 0 %g" % bench.SO_LOAD_F,
+            bench.instance("xpixel", "pixel", pixel_ports, {port: port.upper() for port in pixel_ports})]
 
 
 def cell_lines(schematic, cell_ports, nets):
-    return [".include %s" % Path(schematic).resolve(), instance("xswitch", CELL, cell_ports, nets)]
+    return [".include %s" % Path(schematic).resolve(), bench.instance("xswitch", CELL, cell_ports, nets)]
 
 
 def active_deck(corner, netlist, pixel_ports, wave, max_step=MAX_STEP):
     """The pixel counting from an ideal VDD."""
     lines = preamble("tessel header study: pixel active current at %s" % corner["name"], corner, ["sg13_lv_pmos"], True)
-    lines += ["vvdd VDD 0 %g" % corner["vdd"], "vvss VSS 0 0"]
+    lines += bench.supplies(corner["vdd"])
     lines += input_sources(counting_edges(), corner["vdd"]) + pixel_lines(netlist, pixel_ports)
-    return "\n".join(lines + control("tran 10p %gp 0 %gp" % (WINDOW[1], max_step), ["v(so)", "i(vvdd)"], wave))
+    return "\n".join(lines + bench.control(bench.tran(10, WINDOW[1], max_step), ["v(so)", "i(vvdd)"], wave))
 
 
 def droop_deck(corner, netlist, pixel_ports, schematic, cell_ports, model, wave, max_step=MAX_STEP):
     """The pixel counting from an ideal VDDG through the awake header."""
-    lines = preamble("tessel header study: droop at %s" % corner["name"], corner, ["sg13_lv_pmos", model], True)
     # Behind a header the operating point's first Newton step met a singular matrix. Holding the
     # rail at VDDG and going straight to gmin stepping found it every time, as with an ideal VDD.
-    lines[-1] += " noopiter"
+    lines = preamble("tessel header study: droop at %s" % corner["name"], corner, ["sg13_lv_pmos", model], True,
+                     "noopiter")
     lines += ["vvddg VDDG 0 %g" % corner["vdd"], "vvss VSS 0 0", "vsleep SLEEP 0 0", ".ic v(VDD)=%g" % corner["vdd"]]
     lines += input_sources(counting_edges(), corner["vdd"]) + pixel_lines(netlist, pixel_ports)
     lines += cell_lines(schematic, cell_ports, {port: port for port in CELL_PORTS})
     probes = ["v(so)", "v(vdd)", "i(vvddg)"]
-    return "\n".join(lines + control("tran 10p %gp 0 %gp" % (WINDOW[1], max_step), probes, wave))
+    return "\n".join(lines + bench.control(bench.tran(10, WINDOW[1], max_step), probes, wave))
 
 
 def wake_deck(corner, schematic, cell_ports, model, load, wave):
     """The header with the rail at 0 V and its load (lines of a deck), SLEEP falling."""
     vdd = corner["vdd"]
-    lines = preamble("tessel header study: wake-up at %s" % corner["name"], corner, ["sg13_lv_pmos", model], True)
-    lines[-1] += " noopiter"
-    lines += ["vvddg VDDG 0 %g" % vdd, "vvss VSS 0 0",
-              "vsleep SLEEP 0 pwl(%s)" % pwl([(0, 1), (SLEEP_FALL, 0)], vdd)]
+    lines = preamble("tessel header study: wake-up at %s" % corner["name"], corner, ["sg13_lv_pmos", model], True,
+                     "noopiter")
+    lines += ["vvddg VDDG 0 %g" % vdd, "vvss VSS 0 0"] + source("vsleep", "SLEEP", [(0, 1), (SLEEP_FALL, 0)], vdd)
     lines += load + cell_lines(schematic, cell_ports, {port: port for port in CELL_PORTS}) + [".ic v(VDD)=0"]
     probes = ["v(sleep)", "v(vdd)", "i(vvddg)"]
-    return "\n".join(lines + control("tran 10p %gp 0 %gp" % (WAKE_STOP, MAX_STEP), probes, wave))
+    return "\n".join(lines + bench.control(bench.tran(10, WAKE_STOP, MAX_STEP), probes, wave))
 
 
 def pixel_load(netlist, pixel_ports):
@@ -294,23 +261,22 @@ def operating_deck(corner, schematic, cell_ports, header, load):
     for state in ("off", "on"):
         nets = {"SLEEP": "sleep_" + state, "SLEEP_O": "sleep_o_" + state, "VDDG": "vddg_" + state,
                 "VDD": "vdd_" + state, "VSS": "0"}
-        lines.append(instance("x" + state, CELL, cell_ports, nets))
+        lines.append(bench.instance("x" + state, CELL, cell_ports, nets))
     lines += ["xweak 0 weak rail rail %s %s" % (model, device), "xlinear rail 0 rail rail %s %s" % (model, device)]
     probes = ["i(vvddg_off)", "v(vdd_on)", device_probe("xoff." + name, model, "ids"),
               device_probe("xoff." + name, model, "idb"), device_probe("xweak", model, "ids"),
               device_probe("xweak", model, "gm"), device_probe("xlinear", model, "gds")]
-    return "\n".join(lines + control("op", probes)), probes
+    return "\n".join(lines + bench.control("op", probes)), probes
 
 
 def kit_deck(corner, netlist, ports):
     """pixel_kit with every input low."""
     lines = preamble("tessel header study: pixel_kit supply current at %s" % corner["name"], corner,
                      ["sg13_lv_pmos"], False)
-    lines += [".include %s" % Path(netlist).resolve(), ".include %s" % readout.KIT_SPICE,
-              "vvdd VDD 0 %g" % corner["vdd"], "vvss VSS 0 0"]
-    lines += ["v%s %s 0 0" % (signal.lower(), signal) for signal in readout.INPUTS]
-    lines.append(instance("xpixel", "pixel_kit", ports, {port: port.upper() for port in ports}))
-    return "\n".join(lines + control("op", ["i(vvdd)"]))
+    lines += [".include %s" % Path(netlist).resolve(), ".include %s" % bench.KIT_SPICE] + bench.supplies(corner["vdd"])
+    lines += ["v%s %s 0 0" % (signal.lower(), signal) for signal in bench.PIXEL_INPUTS]
+    lines.append(bench.instance("xpixel", "pixel_kit", ports, {port: port.upper() for port in ports}))
+    return "\n".join(lines + bench.control("op", ["i(vvdd)"]))
 
 
 def run(command, folder, log_name, environment):
@@ -320,41 +286,6 @@ def run(command, folder, log_name, environment):
         _, status, usage = os.wait4(process.pid, 0)
     process.returncode = os.waitstatus_to_exitcode(status)
     return process.returncode, usage.ru_utime + usage.ru_stime
-
-
-def spice(text, folder, name):
-    """Run a deck in one ngspice process in folder; returns the log and the CPU seconds."""
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / ("%s.sp" % name)).write_text(text)
-    shutil.copyfile(readout.SPICEINIT, folder / ".spiceinit")
-    environment = dict(os.environ, OMP_NUM_THREADS="1", PDK="ihp-sg13g2")
-    code, cpu = run(["ngspice", "-b", "%s.sp" % name], folder, "%s.log" % name, environment)
-    log = (folder / ("%s.log" % name)).read_text(errors="replace")
-    if code != 0:
-        raise HeaderError("ngspice exited with %d, see %s" % (code, folder / ("%s.log" % name)))
-    try:
-        check_log(log)
-    except SimulationError as error:
-        raise HeaderError("%s (see %s)" % (error, folder / ("%s.log" % name))) from None
-    return log, cpu
-
-
-def read_values(log, probes):
-    """The printed value of each probe, from 'name = number' lines of an ngspice log."""
-    try:
-        values = headroom.read_values(log)
-    except headroom.HeadroomError as error:
-        raise HeaderError(str(error)) from None
-    missing = [probe for probe in probes if probe.lower() not in values]
-    if missing:
-        raise HeaderError("the operating point printed no %s" % " ".join(missing))
-    return {probe: values[probe.lower()] for probe in probes}
-
-
-def waveform(path, probes, stop):
-    """A wrdata file that must reach stop (ps)."""
-    return readout.read_probes(path, probes, stop, HeaderError)
 
 
 # measurements
@@ -401,7 +332,7 @@ def check_counted(wave, vdd):
     """SO (bit 7) must be low after the zero fill and high after the first hit, or the pixel did not count."""
     before = np.interp((FIRST_HIT - SHIFT_PERIOD // 2) * 1e-12, wave["time"], wave["v(so)"])
     after = np.interp(WINDOW[1] * 1e-12, wave["time"], wave["v(so)"])
-    if not (before < readout.LOW * vdd and after > readout.HIGH * vdd):
+    if not (before < bench.LOW * vdd and after > bench.HIGH * vdd):
         raise HeaderError("the pixel did not count: SO %.2f V before the first hit and %.2f V at the end"
                           % (before, after))
 
@@ -436,19 +367,9 @@ def ohmic_droop(current, gds):
     return current / gds
 
 
-def ratio(simulated, calculated):
-    if not (math.isfinite(simulated) and math.isfinite(calculated) and simulated > 0 and calculated > 0):
-        raise HeaderError("a comparison needs two positive figures, not %g and %g" % (simulated, calculated))
-    return simulated / calculated
-
-
 def agrees(simulated, calculated, tolerance=TOLERANCE):
     """True where a simulated figure lies within a factor of tolerance of its hand calculation."""
-    return 1 / tolerance <= ratio(simulated, calculated) <= tolerance
-
-
-def standby_ratio(kit_current, off_current):
-    return ratio(kit_current, off_current)
+    return 1 / tolerance <= bench.ratio(simulated, calculated) <= tolerance
 
 
 # layout
@@ -540,30 +461,30 @@ class Study:
 
     def active(self, corner, max_step, name):
         folder = self.folder(corner["name"], name)
-        wave = readout.wave_file(folder, name)
-        _, cpu = spice(active_deck(corner, self.netlist, self.pixel_ports, wave, max_step), folder, name)
+        wave = bench.wave_file(folder, name)
+        _, cpu = bench.run_deck(active_deck(corner, self.netlist, self.pixel_ports, wave, max_step), folder, name)
         self.account("pixel transients", cpu)
-        found = waveform(wave, ["v(so)", "i(vvdd)"], WINDOW[1])
+        found = bench.read_probes(wave, ["v(so)", "i(vvdd)"], WINDOW[1])
         check_counted(found, corner["vdd"])
         return supply_current(found, "vvdd", *WINDOW)
 
     def kit(self, corner):
         folder = self.folder(corner["name"], "pixel_kit")
-        log, cpu = spice(kit_deck(corner, self.kit_netlist, self.kit_ports), folder, "pixel_kit")
+        log, cpu = bench.run_deck(kit_deck(corner, self.kit_netlist, self.kit_ports), folder, "pixel_kit")
         self.account("operating points", cpu)
-        current = -read_values(log, ["i(vvdd)"])["i(vvdd)"]
+        current = -bench.read_values(log, ["i(vvdd)"])["i(vvdd)"]
         if not current > 0:
             raise HeaderError("pixel_kit draws %g A at %s" % (current, corner["name"]))
         return current
 
     def droop(self, corner, item, max_step, name):
         folder = self.folder(corner["name"], item.name, name)
-        wave = readout.wave_file(folder, name)
+        wave = bench.wave_file(folder, name)
         deck = droop_deck(corner, self.netlist, self.pixel_ports, item.schematic, item.cell_ports, item.model, wave,
                           max_step)
-        _, cpu = spice(deck, folder, name)
+        _, cpu = bench.run_deck(deck, folder, name)
         self.account("pixel transients", cpu)
-        found = waveform(wave, ["v(so)", "v(vdd)", "i(vvddg)"], WINDOW[1])
+        found = bench.read_probes(wave, ["v(so)", "v(vdd)", "i(vvddg)"], WINDOW[1])
         check_counted(found, corner["vdd"])
         mean, worst, when = droop(found, corner["vdd"], *WINDOW)
         supply, _ = supply_current(found, "vvddg", *WINDOW)
@@ -575,15 +496,16 @@ class Study:
         probes = ["v(sleep)", "v(vdd)", "i(vvddg)"]
         for name, suffix in (("wake", ""), ("wake_capacitor", "_capacitor")):
             folder = self.folder(corner["name"], item.name, name)
-            wave = readout.wave_file(folder, name)
+            wave = bench.wave_file(folder, name)
             if suffix:
                 figures["rail_capacitance_f"] = figures["wake_charge_c"] / (WAKE_LEVEL * corner["vdd"])
                 load = ["crail VDD 0 %g" % figures["rail_capacitance_f"]]
             else:
                 load = pixel_load(self.netlist, self.pixel_ports)
-            _, cpu = spice(wake_deck(corner, item.schematic, item.cell_ports, item.model, load, wave), folder, name)
+            deck = wake_deck(corner, item.schematic, item.cell_ports, item.model, load, wave)
+            _, cpu = bench.run_deck(deck, folder, name)
             self.account("wake-up transients", cpu)
-            delay, inrush, charge = wake(waveform(wave, probes, WAKE_STOP), corner["vdd"])
+            delay, inrush, charge = wake(bench.read_probes(wave, probes, WAKE_STOP), corner["vdd"])
             figures.update({"wake%s_s" % suffix: delay, "inrush%s_a" % suffix: inrush,
                             "wake%s_charge_c" % suffix: charge})
         return figures
@@ -591,9 +513,9 @@ class Study:
     def operating(self, corner, item, load):
         folder = self.folder(corner["name"], item.name, "op")
         deck, probes = operating_deck(corner, item.schematic, item.cell_ports, item.header, load)
-        log, cpu = spice(deck, folder, "op")
+        log, cpu = bench.run_deck(deck, folder, "op")
         self.account("operating points", cpu)
-        values = read_values(log, probes)
+        values = bench.read_values(log, probes)
         off, loaded, header_off, junction, weak_id, weak_gm, gds = (values[p] for p in probes)
         return {"off_a": -off, "header_off_a": abs(header_off), "header_junction_a": abs(junction),
                 "off_hand_a": subthreshold_current(abs(weak_id), weak_gm), "dc_load_a": load,
@@ -609,20 +531,14 @@ class Study:
         """Run one piece of work; a failure is kept with its label and yields None."""
         try:
             return work(*args)
-        except (HeaderError, readout.ReadoutError, OSError, subprocess.SubprocessError) as error:
+        except (bench.BenchError, OSError, subprocess.SubprocessError) as error:
             self.errors.append("%s: %s" % (label, error))
             return None
 
-    def ports(self, netlist, cell):
-        try:
-            return readout.subcircuit_ports(netlist, cell)
-        except readout.ReadoutError as error:
-            raise HeaderError(str(error)) from None
-
     def run(self):
         """Every run of the study on the pool; returns the figures by corner and one row a variant."""
-        self.pixel_ports = self.ports(self.netlist, "pixel")
-        self.kit_ports = self.ports(self.kit_netlist, "pixel_kit")
+        self.pixel_ports = bench.subcircuit_ports(self.netlist, "pixel", bench.PIXEL_PORTS)
+        self.kit_ports = bench.subcircuit_ports(self.kit_netlist, "pixel_kit", bench.PIXEL_PORTS)
         for item in self.variants:
             self.prepare(item)
         names = [c["name"] for c in self.corners]
@@ -684,8 +600,8 @@ def compare(found, name, simulated, calculated, judged, errors, label):
     if simulated is None or calculated is None:
         return
     try:
-        found[name] = ratio(simulated, calculated)
-    except HeaderError as error:
+        found[name] = bench.ratio(simulated, calculated)
+    except bench.BenchError as error:
         errors.append("%s: %s: %s" % (label, name, error))
         return
     found[name + "_judged"] = judged
@@ -715,7 +631,7 @@ def judge(name, vdd, corner_figures, rows, errors):
         label = "%s %s" % (name, row["variant"])
         found = {}
         if kit is not None and figures.get("off_a") is not None:
-            found["standby_ratio"] = standby_ratio(kit, figures["off_a"])
+            found["standby_ratio"] = bench.ratio(kit, figures["off_a"])
             found["buffer_off_a"] = figures["off_a"] - figures["header_off_a"] - figures["header_junction_a"]
         hand = figures.get("dc_droop_hand_v")
         stiff = hand is not None and hand <= STIFF_DROOP * vdd
@@ -848,14 +764,14 @@ def main(argv=None):
 
     try:
         base = yaml.safe_load((CELL_DIR / ("%s.yaml" % CELL)).read_text())
-        settings = {name: readout.corner_of(name) for name in (args.corner or CORNERS)}
+        settings = {name: bench.corner_of(name, limits_file=bench.BLOCK_LIMITS) for name in (args.corner or CORNERS)}
         variants = [variant(base, kind, width) for kind in (args.kind or KINDS) for width in (args.width or WIDTHS)]
         own = [v for v in variants if v.model == base["header"]["model"] and v.fingers == base["header"]["fingers"]
                and abs(v.length - base["header"]["l"]) < 1e-9]
         study = Study(args.out, args.netlist, args.kit_netlist, list(settings.values()), variants,
                       (own or variants)[0], args.jobs)
         corners, rows = study.run()
-    except (HeaderError, readout.ReadoutError, OSError, ValueError, KeyError) as error:
+    except (bench.BenchError, OSError, ValueError, KeyError) as error:
         print("header study failed: %s" % error, file=sys.stderr)
         return 2
 

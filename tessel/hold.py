@@ -1,28 +1,15 @@
 """Hold bench of hlo_tff: the clock stops high and low for 1 us, then a sleep and a second reset."""
-import argparse
-import os
 import subprocess
 import sys
-import tomllib
 from dataclasses import dataclass, field
-from pathlib import Path
 
-import numpy as np
+from tessel import bench
 
-from tessel import readout
-from tessel.characterise.simulate import SEED
-
-ROOT = Path(__file__).resolve().parent.parent
-LIMITS = ROOT / "signoff/tessel.limits.toml"
-CONFIG = ROOT / "signoff/tessel.toml"
-CELL = "hlo_tff"
-PORTS = ("CK", "CK_N", "Q", "Q_N", "SLEEP", "RST", "VBN", "VDD", "VSS")
+CELL = bench.HLO_CELL
+PORTS = bench.HLO_PORTS
 PROBES = ["v(q)", "v(q_n)", "v(xdut.m)", "v(xdut.m_n)", "v(xdut.s)", "v(xdut.s_n)"]
-Q_LOAD_F = 10e-15
 
-# CML levels and judging thresholds in volts
-SWING = 0.35
-LEAST_DIFFERENTIAL = 0.15
+# Q and Q_N may sag this far below VDD in a sleep
 SLEEP_DROOP = 0.05
 
 # timing in ps
@@ -41,7 +28,7 @@ SLEEP_SAMPLES = 5
 MAX_STEP = 50
 
 
-class HoldError(RuntimeError):
+class HoldError(bench.BenchError):
     pass
 
 
@@ -144,96 +131,27 @@ def sequence():
 
 # ngspice
 
-def fixture(config=CONFIG, cell=CELL):
-    """The SPICE lines that stand in for the bias cell, from the cell's entry in the signoff file."""
-    path = Path(config)
-    if not path.is_file():
-        raise HoldError("%s is missing" % path)
-    found = [c for c in tomllib.loads(path.read_text()).get("cell", []) if c.get("name") == cell]
-    if len(found) != 1 or not str(found[0].get("fixture", "")).strip():
-        raise HoldError("%s holds no single [[cell]] %s with a fixture" % (path, cell))
-    return [line for line in found[0]["fixture"].splitlines() if line.strip()]
-
-
-def pwl(name, node, changes, low, high, initial):
-    """A PWL source from (ps, level) changes: every change starts at its time and lasts SLEW."""
-    volts = {0: low, 1: high}
-    level = initial
-    values = [(0, volts[level])]
-    for time, new in changes:
-        if new != level:
-            values += [(time, volts[level]), (time + SLEW, volts[new])]
-            level = new
-    text = ["%.12g %.6g" % (time * 1e-12, value) for time, value in values]
-    lines = ["%s %s 0 pwl(" % (name, node)]
-    lines += ["+ " + " ".join(text[k:k + 4]) for k in range(0, len(text), 4)]
-    return lines + ["+ )"]
-
-
 def changes_of(sequence, signal):
     return [(time, level) for time, name, level in sequence.edges if name == signal]
 
 
-def instance(name, ports, nets, cell=CELL):
-    """One subcircuit instance, its ports in the netlist's order joined to nets by port name."""
-    return "%s %s %s" % (name, " ".join(nets[port.upper()] for port in ports), cell)
-
-
-def preamble(title, netlist, corner):
-    """The title, models, temperature, cell, options and supplies that every deck of the cell starts with."""
-    lines = [title]
-    if corner.get("header"):
-        lines.append(".include %s" % Path(corner["header"]).resolve())
-    else:
-        lines += [".lib cornerMOSlv.lib mos_%s" % corner["process"],
-                  ".lib cornerRES.lib res_%s" % corner.get("res", "typ"),
-                  ".temp %g" % corner["temp"]]
-    lines += [".include %s" % Path(netlist).resolve(),
-              ".option num_threads=1",
-              "vvdd VDD 0 %g" % corner["vdd"],
-              "vvss VSS 0 0",
-              "* bias fixture"]
-    return lines + fixture()
-
-
-def control(probes, wave, stop, max_step):
-    # wrdata prints 8 digits by default, which merges time points that ngspice takes a few
-    # femtoseconds apart at a breakpoint after 1 us; 15 digits keep the time rising.
-    return [".control", "set num_threads=1", "set rndseed=%d" % SEED, "set wr_singlescale", "set wr_vecnames",
-            "set numdgt=15", "tran %gp %gp 0 %gp" % (max_step, stop, max_step),
-            "wrdata %s %s" % (wave, " ".join(probes)), "quit", ".endc", ".end", ""]
+def source(name, node, changes, low, high, initial):
+    """A PWL source from (ps, level) changes; every change starts at its time and lasts SLEW."""
+    return bench.pwl(name, node, bench.levels(changes, low, high, initial, SLEW))
 
 
 def deck(sequence, netlist, ports, corner, wave):
     """A batch deck that simulates the hold sequence and writes the probes to wave."""
     vdd = corner["vdd"]
-    lines = preamble("* tessel hold bench: %s at %s" % (CELL, corner["name"]), netlist, corner)
-    lines += pwl("vck", "CK", changes_of(sequence, "CK"), vdd - SWING, vdd, 0)
-    lines += pwl("vck_n", "CK_N", changes_of(sequence, "CK"), vdd, vdd - SWING, 0)
-    lines += pwl("vsleep", "SLEEP", changes_of(sequence, "SLEEP"), 0, vdd, 1)
-    lines += pwl("vrst", "RST", changes_of(sequence, "RST"), 0, vdd, 1)
-    lines += ["cq Q 0 %g" % Q_LOAD_F, "cq_n Q_N 0 %g" % Q_LOAD_F,
-              instance("xdut", ports, {port: port for port in PORTS})]
-    return "\n".join(lines + control(PROBES, wave, sequence.end, MAX_STEP))
-
-
-def read_probes(path, probes, stop):
-    return readout.read_probes(path, probes, stop, HoldError)
-
-
-def at(waveform, probe, time):
-    """A probe's value at a time in ps."""
-    return float(np.interp(time * 1e-12, waveform["time"], waveform[probe]))
-
-
-def differential_error(difference, state):
-    """Why Q - Q_N (volts) does not read as state, or None where it does."""
-    reasons = []
-    if difference * (1 if state else -1) < 0:
-        reasons.append("wrong sign")
-    if abs(difference) < LEAST_DIFFERENTIAL:
-        reasons.append("under %.0f mV" % (LEAST_DIFFERENTIAL * 1000))
-    return ", ".join(reasons) or None
+    lines = bench.preamble("* tessel hold bench: %s at %s" % (CELL, corner["name"]), corner, [netlist], res=True)
+    lines += bench.supplies(vdd) + ["* bias fixture"] + bench.cell_fixture(CELL)
+    lines += source("vck", "CK", changes_of(sequence, "CK"), vdd - bench.CML_SWING, vdd, 0)
+    lines += source("vck_n", "CK_N", changes_of(sequence, "CK"), vdd, vdd - bench.CML_SWING, 0)
+    lines += source("vsleep", "SLEEP", changes_of(sequence, "SLEEP"), 0, vdd, 1)
+    lines += source("vrst", "RST", changes_of(sequence, "RST"), 0, vdd, 1)
+    lines += ["cq Q 0 %g" % bench.Q_LOAD_F, "cq_n Q_N 0 %g" % bench.Q_LOAD_F,
+              bench.instance("xdut", CELL, ports, {port: port for port in PORTS})]
+    return "\n".join(lines + bench.control(bench.tran(MAX_STEP, sequence.end), PROBES, wave))
 
 
 # the bench
@@ -242,14 +160,14 @@ def evaluate(waveform, samples, vdd):
     """Error lines, and the latches' differentials in mV at the ends of the stops, each signed toward its value."""
     errors, held = [], []
     for sample in samples:
-        q, q_n = at(waveform, "v(q)", sample.time), at(waveform, "v(q_n)", sample.time)
+        q, q_n = bench.at(waveform, "v(q)", sample.time), bench.at(waveform, "v(q_n)", sample.time)
         if sample.state is None:
             for name, volts in (("Q", q), ("Q_N", q_n)):
                 if vdd - volts > SLEEP_DROOP:
                     errors.append("%-22s %9.3f ns  %s %.0f mV below VDD  ERROR"
                                   % (sample.label, sample.time / 1000, name, (vdd - volts) * 1000))
             continue
-        reason = differential_error(q - q_n, sample.state)
+        reason = bench.differential_error(q - q_n, sample.state)
         if reason:
             errors.append("%-22s %9.3f ns  expected Q %d  Q - Q_N %+.0f mV %s  ERROR"
                           % (sample.label, sample.time / 1000, sample.state, (q - q_n) * 1000, reason))
@@ -258,8 +176,8 @@ def evaluate(waveform, samples, vdd):
             # the master holds Q while CK is high and reads NOT Q while it is low
             master = toward if sample.clock else -toward
             phase = "high" if sample.clock else "low"
-            m = at(waveform, "v(xdut.m)", sample.time) - at(waveform, "v(xdut.m_n)", sample.time)
-            s = at(waveform, "v(xdut.s)", sample.time) - at(waveform, "v(xdut.s_n)", sample.time)
+            m = bench.at(waveform, "v(xdut.m)", sample.time) - bench.at(waveform, "v(xdut.m_n)", sample.time)
+            s = bench.at(waveform, "v(xdut.s)", sample.time) - bench.at(waveform, "v(xdut.s_n)", sample.time)
             where = "stop %s with Q = %d" % (phase, sample.state)
             held.append(("%s, master m - m_n toward %s" % (where, "Q" if master == toward else "NOT Q"),
                          master * m * 1000))
@@ -274,37 +192,19 @@ def figures(errors, held):
     return {"count_errors": len(errors), "held_diff_mv": min(value for _, value in held)}
 
 
-def bench_arguments(bench, description, argv):
-    """The options of an hlo_tff bench, with signoff's environment as their defaults."""
-    parser = argparse.ArgumentParser(prog="python3 -m tessel.%s" % bench, description=description)
-    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"),
-                        help="netlist that holds hlo_tff (default $SIGNOFF_NETLIST)")
-    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"),
-                        help="models and temperature (default $SIGNOFF_HEADER, else the kit's models for the corner)")
-    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "typ_1p20V_25C"))
-    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"),
-                        help="run folder (default $SIGNOFF_DIR, else build/%s/CORNER)" % bench)
-    return parser.parse_args(argv)
-
-
 def main(argv=None):
-    args = bench_arguments("hold", __doc__, argv)
-
     try:
-        if not args.netlist:
-            raise HoldError("no netlist: give --netlist or set SIGNOFF_NETLIST")
-        corner = readout.corner_of(args.corner, args.header, LIMITS)
-        folder = Path(args.folder or ROOT / "build/hold" / args.corner)
-        folder.mkdir(parents=True, exist_ok=True)
-        ports = readout.subcircuit_ports(args.netlist, CELL, PORTS)
+        args = bench.arguments("hold", __doc__, argv, "netlist that holds hlo_tff")
+        corner = bench.corner_of(args.corner, args.header)
+        ports = bench.subcircuit_ports(args.netlist, CELL, PORTS)
         run = sequence()
         name = "hold_%s" % CELL
-        wave = readout.wave_file(folder, name)
-        cpu = readout.run_deck(deck(run, args.netlist, ports, corner, wave), folder, name)
-        waveform = read_probes(wave, PROBES, run.end)
+        wave = bench.wave_file(args.folder, name)
+        _, cpu = bench.run_deck(deck(run, args.netlist, ports, corner, wave), args.folder, name)
+        waveform = bench.read_probes(wave, PROBES, run.end)
         errors, held = evaluate(waveform, run.samples, corner["vdd"])
         found = figures(errors, held)
-    except (HoldError, readout.ReadoutError, OSError, subprocess.SubprocessError) as error:
+    except (bench.BenchError, OSError, subprocess.SubprocessError) as error:
         print("hold failed: %s" % error, file=sys.stderr)
         return 2
 
@@ -312,7 +212,7 @@ def main(argv=None):
     lines.append("%s: ngspice %.1f s CPU for %.0f ns at %s" % (CELL, cpu, run.end / 1000, corner["name"]))
     lines.append("count_errors = %d" % found["count_errors"])
     lines.append("held_diff_mv = %.1f" % found["held_diff_mv"])
-    (folder / "hold.txt").write_text("\n".join(lines) + "\n")
+    (args.folder / "hold.txt").write_text("\n".join(lines) + "\n")
     print("\n".join(lines))
     return 0
 

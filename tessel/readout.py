@@ -1,34 +1,22 @@
 """Read-out bench of the pixel: count, read out, count and read out again, for four stored patterns."""
-import argparse
-import os
 import re
-import resource
-import shutil
 import subprocess
 import sys
-import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
 
-from tessel.characterise.simulate import SimulationError, check_log, read_waveform
+from tessel import bench
 
-ROOT = Path(__file__).resolve().parent.parent
-KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
-KIT_VERILOG = [KIT / "libs.ref/sg13g2_stdcell/verilog/sg13g2_stdcell.v", KIT / "libs.ref/sg13g2_stdcell/verilog/sg13g2_udp.v"]
-KIT_SPICE = KIT / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-SPICEINIT = KIT / "libs.tech/ngspice/.spiceinit"
-LIMITS = ROOT / "signoff/pixel.limits.toml"
-PIXEL_VERILOG = [ROOT / "blocks/pixel/pixel.v", ROOT / "cells/dh_hitlatch/dh_hitlatch.v",
-                 ROOT / "cells/dh_cntbit/dh_cntbit.v"]
+PIXEL_VERILOG = [bench.ROOT / "blocks/pixel/pixel.v", bench.ROOT / "cells/dh_hitlatch/dh_hitlatch.v",
+                 bench.ROOT / "cells/dh_cntbit/dh_cntbit.v"]
 
 PATTERNS = (0x00, 0x55, 0xAA, 0xFF)
 FIRST_HITS = 3
 SECOND_HITS = 5
-INPUTS = ("HIT", "SHUTTER", "SI", "SCK", "SHIFT")
-PORTS = INPUTS + ("SO", "VDD", "VSS")
-SO_LOAD_F = 10e-15
+INPUTS = bench.PIXEL_INPUTS
+PORTS = bench.PIXEL_PORTS
 
 # timing in ps
 PERIOD = 10000
@@ -38,16 +26,12 @@ SAMPLE_LEAD = 1000
 SETTLE = 20000
 MAX_STEP = 5000
 
-# read thresholds as fractions of VDD
-LOW = 0.2
-HIGH = 0.8
-
 SAMPLE_LINE = re.compile(r"^sample (\d+) ([01xzXZ])$")
 RULE_WARNING = re.compile(r"SHIFT (rose|fell) while")
 DONE_LINE = "readout done"
 
 
-class ReadoutError(RuntimeError):
+class ReadoutError(bench.BenchError):
     pass
 
 
@@ -235,10 +219,10 @@ def parse_icarus(text, count):
 def run_icarus(runs, folder, sources=None):
     """Simulate the sequence on the Verilog models; returns the sampled bits and the warnings."""
     folder = Path(folder)
-    bench = folder / "readout_tb.v"
-    bench.write_text(testbench(runs))
+    testbench_file = folder / "readout_tb.v"
+    testbench_file.write_text(testbench(runs))
     binary = folder / "readout_tb.vvp"
-    files = [str(bench)] + [str(f) for f in (sources or PIXEL_VERILOG) + KIT_VERILOG]
+    files = [str(testbench_file)] + [str(f) for f in (sources or PIXEL_VERILOG) + bench.KIT_VERILOG]
     built = subprocess.run(["iverilog", "-g2012", "-gspecify", "-o", str(binary)] + files,
                            capture_output=True, text=True)
     (folder / "iverilog.log").write_text(built.stdout + built.stderr)
@@ -254,128 +238,34 @@ def run_icarus(runs, folder, sources=None):
 
 # ngspice
 
-def subcircuit_ports(netlist, cell, expected=PORTS):
-    """The ports of a subcircuit as the netlist orders them; each must be one of the expected, the pixel's by default."""
-    path = Path(netlist)
-    if not path.is_file():
-        raise ReadoutError("netlist %s is missing" % path)
-    joined = re.sub(r"\n\+", " ", path.read_text(errors="replace"))
-    for line in joined.splitlines():
-        words = line.split()
-        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1].lower() == cell.lower():
-            ports = [w for w in words[2:] if "=" not in w]
-            if sorted(p.upper() for p in ports) != sorted(expected):
-                raise ReadoutError("%s in %s has ports %s, not %s" % (cell, path, " ".join(ports), " ".join(expected)))
-            return ports
-    raise ReadoutError("%s holds no subcircuit %s" % (path, cell))
-
-
-def pwl(points, vdd):
-    """A PWL source's points in seconds and volts: every change starts at its time and lasts SLEW."""
-    values = [(0, 0.0)]
-    level = 0
-    for time, new in points:
-        values += [(time, level * vdd), (time + SLEW, new * vdd)]
-        level = new
-    return " ".join("%.12g %g" % (time * 1e-12, volts) for time, volts in values)
-
-
 def deck(runs, netlist, cell, ports, corner, wave):
     """A batch deck that simulates the whole sequence and writes SO to wave."""
     vdd = corner["vdd"]
-    stop = runs[-1].end
-    lines = ["* tessel read-out bench: %s at %s" % (cell, corner["name"])]
-    if corner.get("header"):
-        lines.append(".include %s" % Path(corner["header"]).resolve())
-    else:
-        lines += [".lib cornerMOSlv.lib mos_%s" % corner["process"], ".temp %g" % corner["temp"]]
-    lines.append(".include %s" % Path(netlist).resolve())
-    headers = Path(corner["header"]).read_text() if corner.get("header") else ""
-    if "sg13g2_stdcell.spice" not in headers:
-        lines.append(".include %s" % KIT_SPICE)
-    # ngspice stopped on a time step too small, at one corner or another and wherever the
-    # options moved it, with its default solver and also with KLU and Gear alone. KLU, Gear,
-    # looser absolute tolerances and a 100 Gohm shunt on every node ran through everywhere.
-    lines += [".option num_threads=1 klu method=gear vntol=5e-5 abstol=1e-11 rshunt=1e11",
-              "vvdd VDD 0 %g" % vdd,
-              "vvss VSS 0 0"]
+    title = "* tessel read-out bench: %s at %s" % (cell, corner["name"])
+    lines = bench.preamble(title, corner, [netlist], options=bench.ROBUST, kit_cells=True) + bench.supplies(vdd)
     for signal, points in changes(runs).items():
-        text = pwl(points, vdd).split(" ")
-        pairs = [" ".join(text[k:k + 8]) for k in range(0, len(text), 8)]
-        lines.append("v%s %s 0 pwl(" % (signal.lower(), signal))
-        lines += ["+ " + pair for pair in pairs]
-        lines.append("+ )")
-    lines.append("cso SO 0 %g" % SO_LOAD_F)
-    lines.append("xdut %s %s" % (" ".join(p.upper() for p in ports), cell))
-    lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-              "tran %gp %gp 0 %gp" % (MAX_STEP, stop, MAX_STEP),
-              "wrdata %s v(so)" % wave, "quit", ".endc", ".end", ""]
-    return "\n".join(lines)
-
-
-def wave_file(folder, name):
-    """The absolute path that a deck's wrdata writes, folder/name.txt, cleared of an earlier run's file."""
-    wave = (Path(folder) / ("%s.txt" % name)).resolve()
-    if wave.exists():
-        wave.unlink()
-    if re.search(r"\s", str(wave)):
-        raise ReadoutError("ngspice cannot write to a path with white space: %s" % wave)
-    return wave
-
-
-def run_deck(text, folder, name):
-    """Write a deck to folder/name.sp and simulate it in one ngspice process; returns the CPU seconds of ngspice."""
-    folder = Path(folder)
-    path = folder / ("%s.sp" % name)
-    path.write_text(text)
-    environment = dict(os.environ, OMP_NUM_THREADS="1", PDK="ihp-sg13g2")
-    if "SPICE_USERINIT_DIR" not in environment:
-        # Outside signoff, ngspice finds the kit's models and OSDI devices through the
-        # kit's start-up file, which it reads from the working folder.
-        shutil.copyfile(SPICEINIT, folder / ".spiceinit")
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=environment,
-                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, errors="replace")
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    cpu = after.ru_utime - before.ru_utime + after.ru_stime - before.ru_stime
-    log = folder / ("%s.log" % name)
-    log.write_text(done.stdout)
-    if done.returncode != 0:
-        raise ReadoutError("ngspice exited with %d, see %s" % (done.returncode, log))
-    try:
-        check_log(done.stdout)
-    except SimulationError as error:
-        raise ReadoutError("%s (see %s)" % (error, log)) from None
-    return cpu
+        lines += bench.pwl("v%s" % signal.lower(), signal, bench.levels(points, 0, vdd, 0, SLEW))
+    lines.append("cso SO 0 %g" % bench.SO_LOAD_F)
+    lines.append(bench.instance("xdut", cell, ports, {port: port for port in PORTS}))
+    return "\n".join(lines + bench.control(bench.tran(MAX_STEP, runs[-1].end), ["v(so)"], wave))
 
 
 def run_ngspice(runs, netlist, cell, corner, folder, name):
     """Simulate one netlist's cell; returns SO's waveform and the CPU seconds of ngspice."""
-    ports = subcircuit_ports(netlist, cell)
-    wave = wave_file(folder, name)
-    cpu = run_deck(deck(runs, netlist, cell, ports, corner, wave), folder, name)
+    ports = bench.subcircuit_ports(netlist, cell, PORTS)
+    wave = bench.wave_file(folder, name)
+    _, cpu = bench.run_deck(deck(runs, netlist, cell, ports, corner, wave), folder, name)
     return read_so(wave, runs[-1].end), cpu
 
 
-def read_probes(path, probes, stop, failure=ReadoutError):
-    """Probes' waveform as ngspice wrote it, which must reach the end of the sequence (ps)."""
-    try:
-        waveform = read_waveform(path, probes)
-    except SimulationError as error:
-        raise failure(str(error)) from None
-    if waveform["time"][-1] < stop * 1e-12 * (1 - 1e-9):
-        raise failure("%s ends at %g s, before the end of the sequence" % (path, waveform["time"][-1]))
-    return waveform
-
-
 def read_so(path, stop):
-    return read_probes(path, ["v(so)"], stop)
+    return bench.read_probes(path, ["v(so)"], stop)
 
 
 def sample(waveform, times, vdd):
     """SO's bits at sample times in ps: '1' above HIGH * vdd, '0' below LOW * vdd, 'x' between."""
     volts = np.interp(np.array(times) * 1e-12, waveform["time"], waveform["v(so)"])
-    return ["1" if v > HIGH * vdd else "0" if v < LOW * vdd else "x" for v in volts]
+    return ["1" if v > bench.HIGH * vdd else "0" if v < bench.LOW * vdd else "x" for v in volts]
 
 
 def bits(value):
@@ -402,24 +292,6 @@ def differ(expected, read):
 
 # the bench
 
-def corner_of(name, header=None, limits_file=LIMITS):
-    """The corner's process, VDD and temperature: signoff's environment first, else the locked limits."""
-    limits = tomllib.loads(Path(limits_file).read_text())
-    found = [c for c in limits.get("corner", []) if c["name"] == name]
-    if not found:
-        raise ReadoutError("%s names no corner %s" % (limits_file, name))
-    corner = dict(found[0])
-    if os.environ.get("SIGNOFF_CORNER") == name:
-        for key in ("vdd", "temp"):
-            corner[key] = float(os.environ.get("SIGNOFF_%s" % key.upper()) or corner[key])
-        corner["process"] = os.environ.get("SIGNOFF_PROCESS") or corner["process"]
-    if header:
-        if not Path(header).is_file():
-            raise ReadoutError("header %s is missing" % header)
-        corner["header"] = str(header)
-    return corner
-
-
 def report_lines(label, reads, icarus_words, spice_words, judge_icarus=True):
     """One line a word; the verdict covers the words that the label's figure counts."""
     lines = []
@@ -431,26 +303,17 @@ def report_lines(label, reads, icarus_words, spice_words, judge_icarus=True):
     return lines
 
 
-def main(argv=None):
-    parser = argparse.ArgumentParser(prog="python3 -m tessel.readout", description=__doc__)
-    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"),
-                        help="netlist that holds the pixel (default $SIGNOFF_NETLIST)")
+def options(parser):
     parser.add_argument("--cell", default="pixel")
     parser.add_argument("--kit-netlist", help="a second netlist, whose --kit-cell is read out the same way")
     parser.add_argument("--kit-cell", default="pixel_kit")
-    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"),
-                        help="models and temperature (default $SIGNOFF_HEADER, else the kit's models for the corner)")
-    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "typ_1p20V_25C"))
-    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"),
-                        help="run folder (default $SIGNOFF_DIR, else build/readout/CORNER)")
-    args = parser.parse_args(argv)
 
+
+def main(argv=None):
     try:
-        if not args.netlist:
-            raise ReadoutError("no netlist: give --netlist or set SIGNOFF_NETLIST")
-        corner = corner_of(args.corner, args.header)
-        folder = Path(args.folder or ROOT / "build/readout" / args.corner)
-        folder.mkdir(parents=True, exist_ok=True)
+        args = bench.arguments("readout", __doc__, argv, "netlist that holds the pixel", more=options)
+        corner = bench.corner_of(args.corner, args.header, bench.BLOCK_LIMITS)
+        folder = args.folder
         runs = sequences()
         reads = all_reads(runs)
 
@@ -471,7 +334,7 @@ def main(argv=None):
             lines += report_lines(cell, reads, icarus_words, spice_words, judge_icarus=label == "pixel")
             lines.append("%s: ngspice %.1f s CPU for %.0f ns at %s" % (cell, cpu, runs[-1].end / 1000, corner["name"]))
             figures[label] = found
-    except (ReadoutError, OSError, subprocess.SubprocessError) as error:
+    except (bench.BenchError, OSError, subprocess.SubprocessError) as error:
         print("readout failed: %s" % error, file=sys.stderr)
         return 2
 

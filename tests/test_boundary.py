@@ -1,7 +1,7 @@
 """The static boundary: reading the hold bench's figures and choosing the least static ratio."""
 import pytest
 
-from tessel import boundary
+from tessel import bench, boundary
 
 
 def test_figures_are_read_from_the_bench_output():
@@ -10,12 +10,12 @@ def test_figures_are_read_from_the_bench_output():
 
 
 def test_a_missing_figure_fails():
-    with pytest.raises(boundary.BoundaryError, match="held_diff_mv"):
+    with pytest.raises(bench.BenchError, match="held_diff_mv"):
         boundary.read_figures("count_errors = 0\n")
 
 
 def test_a_garbled_figure_fails():
-    with pytest.raises(boundary.BoundaryError, match="unreadable"):
+    with pytest.raises(bench.BenchError, match="unreadable"):
         boundary.read_figures("count_errors = 0\nheld_diff_mv = 2x7\n")
 
 

@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from tessel import divider
+from tessel import bench, divider
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).parent / "cases" / "divider"
@@ -81,12 +81,12 @@ def test_a_differential_under_150_mv_is_counted():
 def test_a_waveform_without_a_probe_fails(tmp_path):
     path = tmp_path / "divider_hlo_tff.txt"
     path.write_text(" time v(q1) v(q1_n) v(q2)\n 0 1.2 1.2 1.2\n 1e-9 1.2 1.2 1.2\n")
-    with pytest.raises(divider.DividerError, match="columns"):
+    with pytest.raises(bench.BenchError, match="columns"):
         divider.read_stages(path, 1000)
 
 
 def test_a_garbled_waveform_fails(tmp_path):
-    with pytest.raises(divider.DividerError, match="unparsed"):
+    with pytest.raises(bench.BenchError, match="unparsed"):
         divider.read_stages(case_body(tmp_path, "wave_garbled.txt"), 3000)
 
 

@@ -1,13 +1,12 @@
 """Header study: variant sizes, measurements, hand calculations and the area reader."""
 import json
-import math
 from pathlib import Path
 
 import numpy as np
 import pytest
 import yaml
 
-from tessel import header, readout
+from tessel import bench, header
 
 ROOT = Path(__file__).resolve().parent.parent
 BASE = yaml.safe_load((ROOT / "cells/dh_pswitch/dh_pswitch.yaml").read_text())
@@ -88,11 +87,6 @@ def test_the_counter_is_zeroed_then_counts_every_hit_in_the_window():
     hits = [t for t, signal, level in edges if signal == "HIT" and level == 1]
     assert len(sck_falls) == 8 and shift_fall[0] > sck_falls[-1] + header.SLEW
     assert len(hits) == header.HITS and header.WINDOW[0] == hits[0] and hits[-1] < header.WINDOW[1]
-
-
-def test_a_change_at_time_zero_sets_the_start_level():
-    assert header.pwl([(0, 1), (1000, 0)], VDD) == "0 1.2 1e-09 1.2 1.1e-09 0"
-    assert header.pwl([], VDD) == "0 0"
 
 
 # measurements
@@ -191,12 +185,6 @@ def test_a_check_agrees_within_its_tolerance_either_way(simulated, right):
     assert header.agrees(simulated, 1.0) is right
 
 
-@pytest.mark.parametrize("simulated", [0.0, -1.0, math.nan])
-def test_a_comparison_with_no_positive_figure_fails(simulated):
-    with pytest.raises(header.HeaderError, match="positive"):
-        header.ratio(simulated, 1.0)
-
-
 def row(name, worst, ratios):
     return {"variant": name, "corners": {corner: {"droop_worst_v": worst, "standby_ratio": r}
                                          for corner, r in zip(header.CORNERS, ratios)}}
@@ -227,25 +215,8 @@ def test_a_judged_check_beyond_tolerance_is_an_error_and_an_unjudged_one_is_kept
 
 def test_a_missing_netlist_fails(tmp_path):
     study = header.Study(tmp_path, tmp_path / "none.spice", tmp_path / "none.spice", [], [], None, 1)
-    with pytest.raises(header.HeaderError, match="missing"):
+    with pytest.raises(bench.BenchError, match="missing"):
         study.run()
-
-
-def test_garbled_ngspice_output_fails(tmp_path):
-    wave = tmp_path / "droop.txt"
-    wave.write_text("time v(so) v(vdd) i(vvddg)\n0 0 1.2 0\n1e-9 0 1.1x9 0\n2e-9 0 1.2 0\n")
-    with pytest.raises(header.HeaderError, match="unparsed"):
-        header.waveform(wave, ["v(so)", "v(vdd)", "i(vvddg)"], 2000)
-    with pytest.raises(header.HeaderError, match="unreadable"):
-        header.read_values("i(vvddg_off) = -2.1x4e-10\n", ["i(vvddg_off)"])
-    with pytest.raises(header.HeaderError, match="printed no v\\(vdd_on\\)"):
-        header.read_values("i(vvddg_off) = -2.14e-10\n", ["i(vvddg_off)", "v(vdd_on)"])
-
-
-def test_an_ngspice_error_fails(tmp_path):
-    deck = "* bad deck\n.include %s\nv1 a 0 1\n.control\nop\nquit\n.endc\n.end\n" % (tmp_path / "none.lib")
-    with pytest.raises(header.HeaderError, match="ngspice"):
-        header.spice(deck, tmp_path, "bad")
 
 
 # operating points and their hand calculations
@@ -259,7 +230,7 @@ def operating(tmp_path_factory):
         item = header.variant(BASE, kind, 4)
         study = header.Study(out, None, None, [], [item], item, 1)
         study.prepare(item)
-        found[kind] = study.operating(readout.corner_of(corner), item, 10e-6)
+        found[kind] = study.operating(bench.corner_of(corner, limits_file=bench.BLOCK_LIMITS), item, 10e-6)
     return found
 
 

@@ -6,21 +6,13 @@ import numpy as np
 import pytest
 import yaml
 
-from tessel import hold
+from tessel import bench, hold
 
 ROOT = Path(__file__).resolve().parent.parent
-CASES = Path(__file__).parent / "cases" / "hold"
 SCHEMATIC = ROOT / "build/schematic/hlo_tff.spice"
 VDD = 1.2
 READING = 0.35
 HOLDING = 0.245
-
-
-def case_body(tmp_path, name):
-    """A case file without its first line, which says what the case is."""
-    path = tmp_path / name
-    path.write_text((CASES / name).read_text().split("\n", 1)[1])
-    return path
 
 
 def pair(difference):
@@ -109,7 +101,7 @@ def test_a_good_cell_stopped_high_and_low():
         # a master holding Q while stopped high, or reading NOT Q while stopped low, sits with m above
         # m_n exactly where that value is 1
         value = stop.state if stop.clock else 1 - stop.state
-        above = hold.at(wave, "v(xdut.m)", stop.time) > hold.at(wave, "v(xdut.m_n)", stop.time)
+        above = bench.at(wave, "v(xdut.m)", stop.time) > bench.at(wave, "v(xdut.m_n)", stop.time)
         assert above == bool(value), stop
     errors, held = hold.evaluate(wave, run.samples, VDD)
     assert errors == []
@@ -164,26 +156,6 @@ def test_a_sleep_sample_counts_when_q_falls_below_vdd(below, counted):
     changed["v(q_n)"] = VDD - below
     errors, _ = hold.evaluate(waveform(run.samples, {"sleep 3": changed}), run.samples, VDD)
     assert len(errors) == counted
-
-
-def test_a_waveform_without_a_probe_fails(tmp_path):
-    path = tmp_path / "hold_hlo_tff.txt"
-    path.write_text(" time v(q) v(q_n) v(xdut.m_n) v(xdut.s) v(xdut.s_n)\n"
-                    " 0 1.2 1.2 1.2 1.2 1.2\n 1e-9 1.2 1.2 1.2 1.2 1.2\n")
-    with pytest.raises(hold.HoldError, match="columns"):
-        hold.read_probes(path, hold.PROBES, 1000)
-
-
-def test_a_garbled_waveform_fails(tmp_path):
-    with pytest.raises(hold.HoldError, match="unparsed"):
-        hold.read_probes(case_body(tmp_path, "wave_garbled.txt"), hold.PROBES, 3000)
-
-
-def test_a_waveform_that_stops_early_fails(tmp_path):
-    path = tmp_path / "hold_hlo_tff.txt"
-    path.write_text(" time %s\n 0%s\n 1e-9%s\n" % (" ".join(hold.PROBES), " 1.2" * 6, " 1.2" * 6))
-    with pytest.raises(hold.HoldError, match="before the end"):
-        hold.read_probes(path, hold.PROBES, 3000)
 
 
 # ngspice

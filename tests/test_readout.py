@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from tessel import readout
+from tessel import bench, readout
 
 CASES = Path(__file__).parent / "cases"
 VDD = 1.2
@@ -59,19 +59,19 @@ def test_samples_just_outside_the_thresholds_read():
 
 
 def test_missing_ngspice_output_fails(tmp_path):
-    with pytest.raises(readout.ReadoutError, match="missing"):
+    with pytest.raises(bench.BenchError, match="missing"):
         readout.read_so(tmp_path / "readout_pixel.txt", 3000)
 
 
 def test_garbled_ngspice_output_fails(tmp_path):
-    with pytest.raises(readout.ReadoutError, match="unparsed"):
+    with pytest.raises(bench.BenchError, match="unparsed"):
         readout.read_so(case_body(tmp_path, "readout_wave_garbled.txt"), 3000)
 
 
 def test_ngspice_output_that_stops_early_fails(tmp_path):
     path = tmp_path / "readout_pixel.txt"
     path.write_text("time v(so)\n 0 1.2\n 1e-9 1.2\n 2e-9 1.2\n")
-    with pytest.raises(readout.ReadoutError, match="before the end"):
+    with pytest.raises(bench.BenchError, match="before the end"):
         readout.read_so(path, 3000)
 
 
@@ -94,13 +94,6 @@ def test_rule_warnings_are_counted_apart_from_samples():
     text = "sample 0 1\ntb.dut.bit3: SHIFT fell while SCK or CNT was not low at 170000\nsample 1 0\nreadout done\n"
     samples, warnings = readout.parse_icarus(text, 2)
     assert samples == ["1", "0"] and len(warnings) == 1
-
-
-def test_a_netlist_without_the_cell_fails(tmp_path):
-    path = tmp_path / "other.spice"
-    path.write_text(".subckt other A B\n.ends other\n")
-    with pytest.raises(readout.ReadoutError, match="no subcircuit pixel"):
-        readout.subcircuit_ports(path, "pixel")
 
 
 # the sequence

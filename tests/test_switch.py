@@ -1,7 +1,7 @@
 """Tests of the switch bench of dh_pswitch."""
 import pytest
 
-from tessel import readout, switch
+from tessel import bench, switch
 
 VDD = 1.2
 GOOD = {"i(vvddg_off)": -0.3e-9, "v(vdd_on)": 1.19, "v(sleep_o_off)": 1.2, "v(sleep_o_on)": 0.0, "i(vkit)": -7e-9}
@@ -16,10 +16,10 @@ def test_figures_of_a_working_switch():
 
 
 @pytest.mark.parametrize("probe, level, fails", [
-    ("v(sleep_o_off)", readout.HIGH * VDD, False),
-    ("v(sleep_o_off)", readout.HIGH * VDD - 1e-3, True),
-    ("v(sleep_o_on)", readout.LOW * VDD, False),
-    ("v(sleep_o_on)", readout.LOW * VDD + 1e-3, True),
+    ("v(sleep_o_off)", bench.HIGH * VDD, False),
+    ("v(sleep_o_off)", bench.HIGH * VDD - 1e-3, True),
+    ("v(sleep_o_on)", bench.LOW * VDD, False),
+    ("v(sleep_o_on)", bench.LOW * VDD + 1e-3, True),
 ])
 def test_sleep_o_just_past_its_level_fails(probe, level, fails):
     found = dict(GOOD, **{probe: level})
@@ -32,14 +32,14 @@ def test_sleep_o_just_past_its_level_fails(probe, level, fails):
 
 @pytest.mark.parametrize("probe, value", [("i(vvddg_off)", 0.0), ("i(vvddg_off)", 1e-9), ("i(vkit)", 0.0)])
 def test_a_current_of_no_or_the_wrong_sign_fails(probe, value):
-    with pytest.raises(switch.SwitchError, match="two positive figures"):
+    with pytest.raises(bench.BenchError, match="two positive figures"):
         switch.figures(dict(GOOD, **{probe: value}), VDD)
 
 
 def test_the_deck_holds_both_states_and_pixel_kit(tmp_path):
     netlist = tmp_path / "cell.spice"
     text, probes = switch.deck({"name": "typ_1p20V_25C", "vdd": 1.2, "process": "tt", "temp": 25}, netlist,
-                               switch.PORTS, tmp_path / "kit.spice", readout.PORTS, 29.3)
+                               switch.PORTS, tmp_path / "kit.spice", bench.PIXEL_PORTS, 29.3)
     assert "xoff sleep_off sleep_o_off vddg_off vdd_off VSS dh_pswitch" in text
     assert "xon sleep_on sleep_o_on vddg_on vdd_on VSS dh_pswitch" in text
     assert "iload vdd_on 0 29.3u" in text

@@ -1,0 +1,406 @@
+"""Shared parts of the ngspice benches: corners, deck preambles, instances, sources, runs and probes."""
+import argparse
+import math
+import os
+import re
+import shutil
+import subprocess
+import tomllib
+from pathlib import Path
+
+import numpy as np
+
+from tessel.characterise.simulate import SEED, SimulationError, check_log, read_waveform
+
+ROOT = Path(__file__).resolve().parent.parent
+KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+KIT_SPICE = KIT / "libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+KIT_VERILOG = [KIT / "libs.ref/sg13g2_stdcell/verilog/sg13g2_stdcell.v", KIT / "libs.ref/sg13g2_stdcell/verilog/sg13g2_udp.v"]
+SPICEINIT = KIT / "libs.tech/ngspice/.spiceinit"
+CELL_LIMITS = ROOT / "signoff/tessel.limits.toml"
+BLOCK_LIMITS = ROOT / "signoff/pixel.limits.toml"
+CONFIG = ROOT / "signoff/tessel.toml"
+CORNER_LIBRARY = {"sg13_lv": "cornerMOSlv.lib", "sg13_hv": "cornerMOShv.lib"}
+
+# CMOS read thresholds as fractions of VDD
+LOW = 0.2
+HIGH = 0.8
+
+# ngspice stopped on a time step too small in the pixel's transients, at one corner or another
+# and wherever the options moved it, with its default solver and also with KLU and Gear alone.
+# KLU, Gear, looser absolute tolerances and a 100 Gohm shunt on every node ran through everywhere.
+ROBUST = "klu method=gear vntol=5e-5 abstol=1e-11 rshunt=1e11"
+
+# the CML level standard and hlo_tff's ports
+CML_SWING = 0.35
+HLO_CELL = "hlo_tff"
+HLO_PORTS = ("CK", "CK_N", "Q", "Q_N", "SLEEP", "RST", "VBN", "VDD", "VSS")
+Q_LOAD_F = 10e-15
+# a CML pair reads as a state beyond this differential
+LEAST_DIFFERENTIAL = 0.15
+
+# dh_pswitch's ports
+SWITCH_CELL = "dh_pswitch"
+SWITCH_PORTS = ("SLEEP", "SLEEP_O", "VDDG", "VDD", "VSS")
+
+# the pixel's ports
+PIXEL_INPUTS = ("HIT", "SHUTTER", "SI", "SCK", "SHIFT")
+PIXEL_PORTS = PIXEL_INPUTS + ("SO", "VDD", "VSS")
+SO_LOAD_F = 10e-15
+
+VALUE = re.compile(r"^(\S+)\s+=\s+(\S+)$")
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+# corners and netlists
+
+def read_toml(path):
+    """A TOML file's table; one that does not parse fails."""
+    try:
+        return tomllib.loads(Path(path).read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise BenchError("%s is unreadable: %s" % (path, error)) from None
+
+
+def corner_of(name, header=None, limits_file=CELL_LIMITS):
+    """The corner's process, VDD and temperature: signoff's environment first, else the locked limits."""
+    path = Path(limits_file)
+    if not path.is_file():
+        raise BenchError("%s is missing" % path)
+    limits = read_toml(path)
+    found = [c for c in limits.get("corner", []) if c["name"] == name]
+    if not found:
+        raise BenchError("%s names no corner %s" % (limits_file, name))
+    corner = dict(found[0])
+    if os.environ.get("SIGNOFF_CORNER") == name:
+        for key in ("vdd", "temp"):
+            corner[key] = float(os.environ.get("SIGNOFF_%s" % key.upper()) or corner[key])
+        corner["process"] = os.environ.get("SIGNOFF_PROCESS") or corner["process"]
+    if header:
+        if not Path(header).is_file():
+            raise BenchError("header %s is missing" % header)
+        corner["header"] = str(header)
+    return corner
+
+
+def subcircuit_ports(netlist, cell, expected):
+    """The ports of a subcircuit as the netlist orders them; each must be one of the expected."""
+    path = Path(netlist)
+    if not path.is_file():
+        raise BenchError("netlist %s is missing" % path)
+    joined = re.sub(r"\n\+", " ", path.read_text(errors="replace"))
+    for line in joined.splitlines():
+        words = line.split()
+        if len(words) >= 2 and words[0].lower() == ".subckt" and words[1].lower() == cell.lower():
+            ports = [w for w in words[2:] if "=" not in w]
+            if sorted(p.upper() for p in ports) != sorted(p.upper() for p in expected):
+                raise BenchError("%s in %s has ports %s, not %s" % (cell, path, " ".join(ports), " ".join(expected)))
+            return ports
+    raise BenchError("%s holds no subcircuit %s" % (path, cell))
+
+
+def cell_fixture(cell, config=CONFIG):
+    """The SPICE lines that stand in for a cell's bias, from its [[cell]] entry in the signoff file."""
+    path = Path(config)
+    if not path.is_file():
+        raise BenchError("%s is missing" % path)
+    found = [c for c in read_toml(path).get("cell", []) if c.get("name") == cell]
+    if len(found) != 1 or not str(found[0].get("fixture", "")).strip():
+        raise BenchError("%s holds no single [[cell]] %s with a fixture" % (path, cell))
+    return [line for line in found[0]["fixture"].splitlines() if line.strip()]
+
+
+# deck lines
+
+def preamble(title, corner, includes=(), options="", families=("sg13_lv",), res=False, kit_cells=False):
+    """Title, models and temperature of a corner, the included netlists and the options.
+
+    signoff's header, where the corner has one, stands in for the kit's corner libraries."""
+    lines = [title if title.startswith("*") else "* " + title]
+    header = Path(corner["header"]).read_text(errors="replace") if corner.get("header") else None
+    if header is not None:
+        lines.append(".include %s" % Path(corner["header"]).resolve())
+    else:
+        for family in families:
+            if family not in CORNER_LIBRARY:
+                raise BenchError("no corner library is known for %s" % family)
+            lines.append(".lib %s mos_%s" % (CORNER_LIBRARY[family], corner["process"]))
+        if res:
+            lines.append(".lib cornerRES.lib res_%s" % corner.get("res", "typ"))
+        lines.append(".temp %g" % corner["temp"])
+    lines += [".include %s" % Path(path).resolve() for path in includes]
+    if kit_cells and (header is None or "sg13g2_stdcell.spice" not in header):
+        lines.append(".include %s" % KIT_SPICE)
+    lines.append((".option num_threads=1 " + options).strip())
+    return lines
+
+
+def supplies(vdd, **more):
+    """VDD and VSS sources, and one for each further supply net named with its volts."""
+    lines = ["vvdd VDD 0 %g" % vdd, "vvss VSS 0 0"]
+    return lines + ["v%s %s 0 %g" % (net.lower(), net, volts) for net, volts in more.items()]
+
+
+def instance(name, cell, ports, nets):
+    """One subcircuit instance, its ports in the netlist's order joined to nets by port name."""
+    try:
+        joined = [nets[port] if port in nets else nets[port.upper()] for port in ports]
+    except KeyError as error:
+        raise BenchError("instance %s of %s has no net for port %s" % (name, cell, error)) from None
+    return "%s %s %s" % (name, " ".join(joined), cell)
+
+
+def levels(changes, low, high, initial, slew):
+    """PWL points (ps, volts) from (ps, level) changes: a change starts at its time and lasts slew.
+
+    A change at time 0 sets the starting level; a change to the level already held adds no point."""
+    volts = {0: low, 1: high}
+    level = initial
+    points = []
+    for time, new in changes:
+        if time == 0:
+            level = new
+            continue
+        if new != level:
+            points += [(time, volts[level]), (time + slew, volts[new])]
+            level = new
+    start = changes[0][1] if changes and changes[0][0] == 0 else initial
+    return [(0, volts[start])] + points
+
+
+def pwl(name, node, points, per_line=4):
+    """A PWL voltage source from (ps, volts) points, folded over continuation lines."""
+    text = ["%.12g %.6g" % (time * 1e-12, volts) for time, volts in points]
+    lines = ["%s %s 0 pwl(" % (name, node)]
+    lines += ["+ " + " ".join(text[k:k + per_line]) for k in range(0, len(text), per_line)]
+    return lines + ["+ )"]
+
+
+def pulse(name, node, low, high, delay, rise, fall, width, period):
+    """A periodic pulse source; times in ps, width is the flat top between the ramps."""
+    return ["%s %s 0 pulse(%.6g %.6g %.12g %.12g %.12g %.12g %.12g)"
+            % (name, node, low, high, delay * 1e-12, rise * 1e-12, fall * 1e-12, width * 1e-12, period * 1e-12)]
+
+
+def tran(step, stop, max_step=None):
+    """A transient analysis line; times in ps."""
+    return "tran %gp %gp 0 %gp" % (step, stop, step if max_step is None else max_step)
+
+
+def control(analysis, probes, wave=None):
+    """The control block: one thread, the seed, the analysis, then the probes written to wave or printed."""
+    lines = [".control", "set num_threads=1", "set rndseed=%d" % SEED]
+    if wave:
+        # wrdata prints 8 digits by default, which merges time points that ngspice takes a few
+        # femtoseconds apart at a breakpoint after 1 us; 15 digits keep the time rising.
+        lines += ["set wr_singlescale", "set wr_vecnames", "set numdgt=15", analysis,
+                  "wrdata %s %s" % (wave, " ".join(probes))]
+    else:
+        lines += [analysis] + ["print %s" % probe for probe in probes]
+    return lines + ["quit", ".endc", ".end", ""]
+
+
+# runs
+
+def wave_file(folder, name):
+    """The absolute path that a deck's wrdata writes, folder/name.txt, cleared of an earlier run's file."""
+    wave = (Path(folder) / ("%s.txt" % name)).resolve()
+    if wave.exists():
+        wave.unlink()
+    if re.search(r"\s", str(wave)):
+        raise BenchError("ngspice cannot write to a path with white space: %s" % wave)
+    return wave
+
+
+def run_deck(text, folder, name):
+    """Write a deck to folder/name.sp and simulate it in one single-threaded ngspice process.
+
+    Returns the log and the CPU seconds of ngspice; an exit code or an error line in the log fails."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / ("%s.sp" % name)
+    path.write_text(text)
+    environment = dict(os.environ, OMP_NUM_THREADS="1", PDK="ihp-sg13g2")
+    if "SPICE_USERINIT_DIR" not in environment:
+        # Outside signoff, ngspice finds the kit's models and OSDI devices through the
+        # kit's start-up file, which it reads from the working folder.
+        shutil.copyfile(SPICEINIT, folder / ".spiceinit")
+    log = folder / ("%s.log" % name)
+    with open(log, "w") as out:
+        process = subprocess.Popen(["ngspice", "-b", path.name], cwd=folder, env=environment,
+                                   stdout=out, stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+    code = os.waitstatus_to_exitcode(status)
+    text = log.read_text(errors="replace")
+    if code != 0:
+        raise BenchError("ngspice exited with %d, see %s" % (code, log))
+    try:
+        check_log(text)
+    except SimulationError as error:
+        raise BenchError("%s (see %s)" % (error, log)) from None
+    return text, usage.ru_utime + usage.ru_stime
+
+
+def read_probes(path, probes, stop):
+    """Probes' waveform as wrdata wrote it, which must reach stop (ps)."""
+    try:
+        waveform = read_waveform(path, probes)
+    except SimulationError as error:
+        raise BenchError(str(error)) from None
+    if waveform["time"][-1] < stop * 1e-12 * (1 - 1e-9):
+        raise BenchError("%s ends at %g s, before the end of the sequence" % (path, waveform["time"][-1]))
+    return waveform
+
+
+def read_values(log, probes=None):
+    """Every 'name = number' line of an ngspice log, keyed in lower case; each probe asked for must be there."""
+    values = {}
+    for line in log.splitlines():
+        match = VALUE.match(line.strip())
+        if match:
+            try:
+                values[match.group(1).lower()] = float(match.group(2))
+            except ValueError:
+                raise BenchError("unreadable value line: %s" % line.strip()) from None
+    if probes is None:
+        return values
+    missing = [probe for probe in probes if probe.lower() not in values]
+    if missing:
+        raise BenchError("the run printed no %s" % " ".join(missing))
+    return {probe: values[probe.lower()] for probe in probes}
+
+
+def at(waveform, probe, time):
+    """A probe's value at a time in ps."""
+    return float(np.interp(time * 1e-12, waveform["time"], waveform[probe]))
+
+
+def ratio(numerator, denominator):
+    """numerator / denominator, two figures that must both be positive and finite."""
+    if not (math.isfinite(numerator) and math.isfinite(denominator) and numerator > 0 and denominator > 0):
+        raise BenchError("a comparison needs two positive figures, not %g and %g" % (numerator, denominator))
+    return numerator / denominator
+
+
+def differential_error(difference, state):
+    """Why a CML pair's difference (volts) does not read as state, or None where it does."""
+    reasons = []
+    if difference * (1 if state else -1) < 0:
+        reasons.append("wrong sign")
+    if abs(difference) < LEAST_DIFFERENTIAL:
+        reasons.append("under %.0f mV" % (LEAST_DIFFERENTIAL * 1000))
+    return ", ".join(reasons) or None
+
+
+# devices and loads of a cell's netlist
+
+MODELS = KIT / "libs.tech/ngspice/models"
+# rppd model constants of the kit (resistors_mod.lib): width bias, head resistance per width, temperature terms
+RPPD_DW = 0.006
+RPPD_RZ = 35e-6
+RPPD_TC1, RPPD_TC2, RPPD_TC1_HEAD = 170e-6, 0.4e-6, -950e-6
+RPPD_TNOM = 27.0
+
+
+def read_mos(path, cell, model="sg13_lv_nmos"):
+    """name -> (drain, gate, source, w, l) of each transistor of one model in a cell's subcircuit."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError("netlist %s is missing" % path)
+    text = re.sub(r"\n\+", " ", path.read_text(errors="replace"))
+    devices, inside = {}, False
+    for line in text.splitlines():
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].lower() == ".subckt":
+            inside = words[1] == cell
+        elif words[0].lower() == ".ends":
+            inside = False
+        elif inside and model in words:
+            nodes = [w for w in words[1:] if "=" not in w]
+            params = dict(w.split("=", 1) for w in words if "=" in w)
+            if len(nodes) != 5 or "w" not in params or "l" not in params:
+                raise BenchError("unreadable transistor in %s: %s" % (path, line))
+            devices[words[0]] = (nodes[0], nodes[1], nodes[2], params["w"], params["l"])
+    if not devices:
+        raise BenchError("%s holds no %s of %s" % (path, model, cell))
+    return devices
+
+
+def match_devices(schematic, extracted):
+    """Schematic name -> extracted name, by terminal nets and size; drain and source may be exchanged."""
+    def key(device):
+        drain, gate, source, w, l = device
+        return frozenset((drain, source)), gate, w, l
+
+    found = {}
+    for name, device in extracted.items():
+        found.setdefault(key(device), []).append(name)
+    names = {}
+    for name, device in schematic.items():
+        candidates = found.get(key(device), [])
+        if len(candidates) != 1:
+            raise BenchError("%s matches %d extracted devices" % (name, len(candidates)))
+        names[name] = candidates[0]
+    return names
+
+
+def sheet_resistance(res, name="rsh_rppd"):
+    """A sheet resistance of a resistor corner (typ, wcs, bcs) as the kit's cornerRES.lib gives it."""
+    text = (MODELS / "cornerRES.lib").read_text()
+    block = re.search(r"^\.LIB res_%s\s*$(.*?)^\.ENDL" % re.escape(res), text, flags=re.M | re.S | re.I)
+    value = block and re.search(r"%s\s*=\s*([0-9.]+)" % re.escape(name), block.group(1))
+    if not value:
+        raise BenchError("the kit's cornerRES.lib gives no %s for res_%s" % (name, res))
+    return float(value.group(1))
+
+
+def load_ohms(w, l, res, temp):
+    """Hand calculation of an rppd load (w, l in um): the body's squares at the corner's sheet resistance, and two heads."""
+    rise = temp - RPPD_TNOM
+    body = sheet_resistance(res) * l / (w + RPPD_DW) * (1 + RPPD_TC1 * rise + RPPD_TC2 * rise * rise)
+    heads = 2 * RPPD_RZ / (w * 1e-6) * (1 + RPPD_TC1_HEAD * rise)
+    return body + heads
+
+
+def read_loads(path):
+    """w and l in um of each rppd of a netlist."""
+    text = re.sub(r"\n\+", " ", Path(path).read_text(errors="replace"))
+    loads = {}
+    for line in text.splitlines():
+        words = line.split()
+        if "rppd" in words:
+            params = dict(w.split("=", 1) for w in words if "=" in w)
+            try:
+                loads[words[0]] = tuple(float(params[k].rstrip("u")) for k in ("w", "l"))
+            except (KeyError, ValueError):
+                raise BenchError("unreadable rppd: %s" % line) from None
+    return loads
+
+
+# command line
+
+def arguments(bench, description, argv, netlist_help="netlist that holds the cell", more=None):
+    """The options of a signoff [[bench]] command, with signoff's environment as their defaults.
+
+    more, if given, adds a bench's own options to the parser before it reads argv."""
+    parser = argparse.ArgumentParser(prog="python3 -m tessel.%s" % bench, description=description)
+    parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"),
+                        help="%s (default $SIGNOFF_NETLIST)" % netlist_help)
+    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"),
+                        help="models and temperature (default $SIGNOFF_HEADER, else the kit's models for the corner)")
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER", "typ_1p20V_25C"))
+    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"),
+                        help="run folder (default $SIGNOFF_DIR, else build/%s/CORNER)" % bench)
+    if more:
+        more(parser)
+    args = parser.parse_args(argv)
+    if not args.netlist:
+        raise BenchError("no netlist: give --netlist or set SIGNOFF_NETLIST")
+    args.folder = Path(args.folder or ROOT / "build" / bench / args.corner)
+    args.folder.mkdir(parents=True, exist_ok=True)
+    return args
