@@ -92,7 +92,9 @@ test checks that a case run after another one in a session gives the same
 waveform, point for point, as its deck run alone.
 
 Setup, hold, recovery and removal are bisected to 2 ps on the kit's 4 by 4
-grid (0.0186, 0.51636, 1.263 and 2.5074 ns on both axes). The first point of a
+grid (0.0186, 0.51636, 1.263 and 2.5074 ns on both axes), with one more slew
+point in dh_hitlatch's recovery and removal tables (see the between-points
+check below). The first point of a
 table searches the whole range. A point with two neighbours in its row or
 column is seeded with the step between them repeated, within 25 ps, and a point
 with a left, an upper and an upper-left neighbour with their plane, within
@@ -210,15 +212,62 @@ Both add the same 2 ps margin.
 
 Between the grid points the tables are checked by ``make between``, which CI
 runs after ``make lib``. It bisects every setup, hold, recovery and removal
-table at four slew pairs between its grid points (the middle of the first
-cell, the middles beside it along each index and the middle of the last cell),
-seeded from Liberty's bilinear interpolation, and compares the two. A point
-where Liberty asks for less than the cell needs, by more than the larger of
-10 ps and 5%, must stand in signoff/pending under its own ``between:`` key, and
-no such key may stand there without a miss. The run
-that brings this table found no miss among its 72 points. The most optimistic
-point was dh_cntbit's SHIFT setup_rising rise at 0.2675 and 0.8897 ns, typical
-corner, where Liberty asks for 23 ps less than the cell needs against an
-allowance of 29 ps. A check made outside this repository on the earlier 2 by 2
+table at four slew pairs between its grid points (the middle of the first cell,
+the middles beside it along each index and the middle of the last cell), and at
+the pairs that the cell's description adds for one table at one corner
+(``between_points``). Each search is seeded from Liberty's bilinear
+interpolation, and the two are compared. A point where Liberty asks for less
+than the cell needs, by more than the larger of 10 ps and 5%, must stand in
+signoff/pending under its own ``between:`` key, and no such key may stand there
+without a miss. A check made outside this repository on the earlier 2 by 2
 tables had found dh_cntbit's SI setup to SCK 50 to 55 ps optimistic between
 their points.
+
+dh_hitlatch's removal table bends along the HIT slew between 0.0186 and
+0.51636 ns, and its recovery table along the CLR slew over the same interval.
+The middles of the grid cells hardly show it, because along the other slew the
+surface bends the other way, but on the grid lines Liberty was optimistic by
+more than the allowance. Each of the two tables therefore takes 0.26748 ns as
+one more point on its bent axis (``constraint_grid`` in
+cells/dh_hitlatch/dh_hitlatch_char.py), so removal is a 4 by 5 table and
+recovery a 5 by 4 table, each with a template of its own. The description also
+states the middle of the removal cell at CLR 0.88968 ns and HIT 0.26748 ns for
+the typical corner, which the check would no longer choose on the finer grid.
+The table gives how much less than the cell needs Liberty asks for at the
+worst point of each table. The figures come from a bisection to 0.2 ps on the
+grid slews and the middles between them (7 by 7 points on the kit's grid, 9 by
+7 on the finer one), made on 2026-12-23 with the characteriser's own search
+by a one-off script that is not in the repository and not in CI.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Constraint
+     - Kit's 4 by 4 grid
+     - With 0.26748 ns
+   * - typ
+     - removal_rising
+     - 14.7 ps (CLR 0.0186, HIT 0.26748 ns)
+     - 5.4 ps
+   * - typ
+     - recovery_rising
+     - 13.3 ps (CLR 0.26748, HIT 0.0186 ns)
+     - 5.7 ps
+   * - slow
+     - removal_rising
+     - 9.4 ps (CLR 0.0186, HIT 0.26748 ns)
+     - 8.6 ps (CLR 0.51636, HIT 0.88968 ns)
+   * - slow
+     - recovery_rising
+     - 14.4 ps (CLR 0.26748, HIT 0.0186 ns)
+     - 4.1 ps
+
+At the stated point, Liberty on the kit's grid was 8.0 ps optimistic against
+10 ps, and on the finer grid it is 5.7 ps pessimistic. The finer grid adds 85
+transients and about 2 s of ngspice time to the characterisation of both
+corners. ``python3 -m tessel.characterise.between`` on the Liberty of the finer
+grid (2026-12-23) found no miss among its 73 points. The most optimistic point
+is dh_cntbit's SHIFT setup_rising rise at 0.2675 and 0.8897 ns, typical corner,
+where Liberty asks for 23 ps less than the cell needs against an allowance of
+29 ps.

@@ -1,13 +1,26 @@
-"""The between-points check: interpolation, the limits, Liberty reading and the pending rows."""
+"""The between-points check: interpolation, limits, Liberty reading, pending rows, stated points and grids."""
+import shutil
+import subprocess
 from pathlib import Path
 
+import numpy as np
 import pytest
 
-from tessel.characterise import between
+from tessel.characterise import between, compare, plan as plans
 from tessel.characterise.between import BetweenError, compare_pending, constraint_tables, interpolate, judge
+from tessel.characterise.characterise import check_grids, constraint_grid
+from tessel.characterise.liberty import write_library
+from tessel.characterise.plan import DescriptionError
 
+ROOT = Path(__file__).parent.parent
 CASES = Path(__file__).parent / "cases"
 INDEX = [0.0186, 0.51636, 1.263, 2.5074]
+SPLIT = [0.0186, 0.26748, 0.51636, 1.263, 2.5074]
+TYPICAL = "typ_1p20V_25C"
+SLOW = "slow_1p08V_125C"
+REMOVAL = ("CLR", "HIT", "removal_rising", "fall_constraint")
+HEADER = {"input": 0.5, "output": 0.5, "slew_lower": 0.2, "slew_upper": 0.8, "slew_derate": 1.0,
+          "nom_process": 1.0}
 
 
 def good():
@@ -129,3 +142,201 @@ def test_cell_without_constraints_gives_no_table_and_one_with_tables_fails():
         constraint_tables(switch, "case_switch")
     with pytest.raises(BetweenError):
         constraint_tables(good(), "latch", expected=False)
+
+
+# stated points
+
+def hitlatch(**attributes):
+    """dh_hitlatch's description, with attributes replaced."""
+    return type("Variant", (plans.load("dh_hitlatch", ROOT / "cells"),), attributes)(1.2, HEADER, 1.0)
+
+
+def table(kind, index_1, index_2):
+    return {"pin": "CLR", "related": "HIT", "kind": kind, "direction": "fall_constraint", "index_1": index_1,
+            "index_2": index_2, "values": np.zeros((len(index_1), len(index_2))).tolist()}
+
+
+def test_the_removal_point_is_stated_for_that_arc_at_typ_only():
+    plan = hitlatch()
+    typical, slow = between.stated_points(plan, TYPICAL), between.stated_points(plan, SLOW)
+    assert typical == {REMOVAL: [(0.88968, 0.26748)]}
+    assert slow == {}
+    removal = table("removal_rising", INDEX, SPLIT)
+    chosen = between.table_points(removal, typical)
+    assert (0.88968, 0.26748) in chosen and (0.88968, 0.26748) not in between.points(INDEX, SPLIT)
+    assert "between:dh_hitlatch/typ_1p20V_25C/CLR/HIT/removal_rising/fall_constraint/0.8897,0.2675" in \
+        [between.point_key("dh_hitlatch", TYPICAL, removal, x, y) for x, y in chosen]
+    assert (0.88968, 0.26748) not in between.table_points(removal, slow)
+    assert (0.88968, 0.26748) not in between.table_points(table("recovery_rising", SPLIT, INDEX), typical)
+
+
+def test_a_stated_point_that_the_check_chooses_anyway_runs_once():
+    kit = table("removal_rising", INDEX, INDEX)
+    assert between.table_points(kit, {REMOVAL: [(0.8897, 0.2675)]}) == between.points(INDEX, INDEX)
+    assert between.table_points(kit, {REMOVAL: [(0.7, 0.2)]}) == between.points(INDEX, INDEX) + [(0.7, 0.2)]
+
+
+def test_a_stated_point_outside_its_table_fails():
+    with pytest.raises(BetweenError):
+        between.table_points(table("removal_rising", INDEX, SPLIT), {REMOVAL: [(2.6, 0.2)]})
+    with pytest.raises(BetweenError):
+        between.table_points(table("removal_rising", INDEX, SPLIT), {REMOVAL: [(0.5, 0.01)]})
+
+
+@pytest.mark.parametrize("stated", [
+    [(REMOVAL, TYPICAL, 0.88968, 0.26748)],
+    {("CLR", "HIT", "setup_rising", "fall_constraint"): {TYPICAL: [(0.9, 0.3)]}},
+    {("CLR", "HIT", "removal_rising", "rise_constraint"): {TYPICAL: [(0.9, 0.3)]}},
+    {("HIT", "CLR", "removal_rising", "fall_constraint"): {TYPICAL: [(0.9, 0.3)]}},
+    {REMOVAL: [(0.9, 0.3)]},
+    {REMOVAL: {}},
+    {REMOVAL: {"typ_nokit": [(0.9, 0.3)]}},
+    {REMOVAL: {TYPICAL: [(0.9,)]}},
+    {REMOVAL: {TYPICAL: [(0.9, 0.3, 0.1)]}},
+    {REMOVAL: {TYPICAL: [("0.9 ns", 0.3)]}},
+    {REMOVAL: {TYPICAL: 0.9}},
+    {REMOVAL: {TYPICAL: []}},
+    {REMOVAL: {TYPICAL: [(0.9, 0.3)], SLOW: [(0.9,)]}},
+])
+def test_a_garbled_stated_point_fails(stated):
+    with pytest.raises(BetweenError):
+        between.stated_points(hitlatch(between_points=stated), TYPICAL)
+
+
+def run_check(tmp_path, cells, lib):
+    pending = tmp_path / "pending"
+    pending.write_text("plan:cell:x    not built\n")
+    return between.main(["--cell", "dh_hitlatch", "--corner", TYPICAL, "--cells-dir", str(cells), "--lib", str(lib),
+                         "--netlist", str(ROOT / "cells" / "dh_hitlatch" / "dh_hitlatch.spice.in"),
+                         "--pending", str(pending), "--work", str(tmp_path / "work")])
+
+
+def test_a_stated_point_of_a_table_that_liberty_lacks_fails_the_check(tmp_path, capsys):
+    assert run_check(tmp_path, ROOT / "cells", CASES / "between_hitlatch_recovery.lib") == 1
+    assert "removal_rising" in capsys.readouterr().err
+
+
+def test_a_garbled_stated_point_fails_the_check(tmp_path, capsys):
+    text = (ROOT / "cells" / "dh_hitlatch" / "dh_hitlatch_char.py").read_text()
+    assert text.count("[(0.88968, 0.26748)]") == 1
+    folder = tmp_path / "cells" / "dh_hitlatch"
+    folder.mkdir(parents=True)
+    (folder / "dh_hitlatch_char.py").write_text(text.replace("[(0.88968, 0.26748)]", "[(0.88968,)]"))
+    assert run_check(tmp_path, tmp_path / "cells", CASES / "between_hitlatch_recovery.lib") == 1
+    assert "not pairs of slews" in capsys.readouterr().err
+
+
+# a cell's own constraint grid
+
+def test_hitlatch_splits_the_first_slew_interval_of_its_bent_axes():
+    plan = hitlatch()
+    check_grids(plan)
+    assert constraint_grid(plan, "CLR", "HIT", "recovery_rising") == (SPLIT, INDEX)
+    assert constraint_grid(plan, "CLR", "HIT", "removal_rising") == (INDEX, SPLIT)
+
+
+def test_a_cell_without_a_grid_of_its_own_keeps_the_kits():
+    plan = plans.load("dh_cntbit", ROOT / "cells")(1.2, HEADER, 1.0)
+    check_grids(plan)
+    assert plan.constraints()
+    for pin, related, kind, _ in plan.constraints():
+        assert constraint_grid(plan, pin, related, kind) == (INDEX, INDEX)
+
+
+@pytest.mark.parametrize("grid", [
+    [(("CLR", "HIT", "removal_rising"), INDEX, SPLIT)],
+    {("CLR", "HIT", "setup_rising"): (SPLIT, INDEX)},
+    {("CLR", "HIT", "removal_rising"): (INDEX,)},
+    {("CLR", "HIT", "removal_rising"): (INDEX, list(reversed(SPLIT)))},
+    {("CLR", "HIT", "removal_rising"): (INDEX, [0.0186, 0.26748, 0.26748, 2.5074])},
+    {("CLR", "HIT", "removal_rising"): (INDEX, [0.0186, 0.26748, 1.263])},
+    {("CLR", "HIT", "removal_rising"): (INDEX, [0.01, 0.26748, 2.5074])},
+    {("CLR", "HIT", "removal_rising"): (INDEX, [2.5074])},
+    {("CLR", "HIT", "removal_rising"): (INDEX, "0.0186, 2.5074")},
+])
+def test_a_garbled_grid_fails(grid):
+    with pytest.raises(DescriptionError):
+        check_grids(hitlatch(constraint_grid=grid))
+
+
+def stand_in_library(plan, constraints):
+    """dh_hitlatch's Liberty at the typical corner from made-up figures and the given constraint entries."""
+    flat = [[0.1] * 7 for _ in range(7)]
+    arcs = [{"key": key, "related": related, "out": out, "type": kind, "sense": sense, "when": when,
+             "tables": {(quantity, "rise" if rising else "fall"): flat for rising in edges
+                        for quantity in ("delay_ns", "slew_ns", "energy_pj")}}
+            for key, related, out, edges, kind, sense, when, _ in plan.arcs()]
+    keys = set(plan.inputs) | {key for _, _, rise, fall in plan.passive for key in (rise, fall) if key}
+    pins = {key: {("energy", True): [0.001] * 7, ("energy", False): [0.001] * 7,
+                  ("capacitance", True): 0.002, ("capacitance", False): 0.002} for key in keys}
+    widths = [{"pin": pin, "tables": {direction: [0.2, 0.25, 0.3] for direction, _ in groups}}
+              for pin, groups in plan.widths()]
+    figures = {"arcs": arcs, "pins": pins, "leakage": [(state, 50.0) for state in plan.leakage_states()],
+               "constraints": constraints, "widths": widths}
+    return write_library(TYPICAL, HEADER, ["dh_hitlatch"], {"dh_hitlatch": plan}, {"dh_hitlatch": figures},
+                         {"dh_hitlatch": 5.0}, "tests")
+
+
+def constraint_entries(plan, grids):
+    entries = []
+    for pin, related, kind, groups in plan.constraints():
+        index_1, index_2 = grids(pin, related, kind)
+        entries.append({"pin": pin, "related": related, "type": kind, "index": (index_1, index_2),
+                        "tables": {direction: [[0.1 + 0.01 * i + 0.001 * j for j in range(len(index_2))]
+                                               for i in range(len(index_1))] for direction, _ in groups}})
+    return entries
+
+
+def test_liberty_gives_each_grid_a_template_and_reads_back():
+    plan = hitlatch()
+    text = stand_in_library(plan, constraint_entries(plan, lambda *key: constraint_grid(plan, *key)))
+    for name in ("constraint_template_4x4", "constraint_template_5x4", "constraint_template_4x5"):
+        assert text.count("lu_table_template (%s)" % name) == 1
+    tables = {t["kind"]: t for t in constraint_tables(text, "dh_hitlatch")}
+    assert (tables["recovery_rising"]["index_1"], tables["recovery_rising"]["index_2"]) == (SPLIT, INDEX)
+    assert (tables["removal_rising"]["index_1"], tables["removal_rising"]["index_2"]) == (INDEX, SPLIT)
+    assert np.shape(tables["removal_rising"]["values"]) == (4, 5)
+    assert tables["removal_rising"]["values"][3][4] == pytest.approx(0.134)
+
+
+def test_liberty_on_the_kits_grid_has_one_constraint_template():
+    plan = hitlatch(constraint_grid={})
+    text = stand_in_library(plan, constraint_entries(plan, lambda *key: (INDEX, INDEX)))
+    assert text.count("lu_table_template (constraint_") == 1
+    assert [len(t["index_2"]) for t in constraint_tables(text, "dh_hitlatch")] == [4, 4]
+
+
+def test_a_table_that_does_not_fit_its_grid_fails():
+    plan = hitlatch()
+    entries = constraint_entries(plan, lambda *key: constraint_grid(plan, *key))
+    entries[1]["index"] = (INDEX, INDEX)
+    entries[1]["tables"]["fall_constraint"] = [[0.1] * 5 for _ in INDEX]
+    with pytest.raises(KeyError):
+        stand_in_library(plan, entries)
+
+
+def test_sta_reads_a_grid_of_the_cells_own_without_warning(tmp_path):
+    assert shutil.which("sta"), "OpenSTA (sta) is not on PATH"
+    plan = hitlatch()
+    path = tmp_path / "grid.lib"
+    path.write_text(stand_in_library(plan, constraint_entries(plan, lambda *key: constraint_grid(plan, *key))))
+    script = tmp_path / "read.tcl"
+    script.write_text("read_liberty %s\nreport_lib_cell tessel_%s/dh_hitlatch\n" % (path, TYPICAL))
+    done = subprocess.run(["sta", "-no_init", "-no_splash", "-exit", str(script)], capture_output=True, text=True,
+                          timeout=120)
+    output = done.stdout + done.stderr
+    assert done.returncode == 0
+    assert "Cell dh_hitlatch" in output
+    assert [line for line in output.splitlines() if "warning" in line.lower() or "error" in line.lower()] == []
+
+
+def test_comparison_finds_the_kits_grid_point_in_a_split_table():
+    text = (CASES / "between_hitlatch_recovery.lib").read_text()
+    # point (2, 1) of the kit's grid is CLR 1.263 and HIT 0.51636, the fourth row of the split CLR index
+    value = compare.liberty_value(text, "dh_hitlatch", "constraint", "CLR", "HIT", "recovery_rising",
+                                  "fall_constraint", 2, 1)
+    assert value == pytest.approx(-0.0146955)
+    moved = text.replace("0.51636, 1.263, 2.5074", "0.51636, 1.3, 2.5074")
+    with pytest.raises(BetweenError):
+        compare.liberty_value(moved, "dh_hitlatch", "constraint", "CLR", "HIT", "recovery_rising",
+                              "fall_constraint", 2, 1)

@@ -94,3 +94,39 @@ def test_combinational_arc_without_a_delay_table_fails():
     stop = text.index("}", start) + 1
     with pytest.raises(specify.SpecifyError):
         specify.specify_lines(switch_cell(text[:start] + text[stop:]))
+
+
+def extra_point_library(values, index_1="1, 2, 3, 4, 5"):
+    """The case library with its 2x2 setup table made 5x2, with an extra slew point below the middle."""
+    text = (CASES / "specify_cell.lib").read_text()
+    text = text.replace("  lu_table_template (width_template_3) {",
+                        "  lu_table_template (constraint_template_5x2) {\n"
+                        "    variable_1 : constrained_pin_transition;\n    variable_2 : related_pin_transition;\n"
+                        '    index_1 ("%s");\n    index_2 ("1, 2");\n  }\n'
+                        "  lu_table_template (width_template_3) {" % index_1, 1)
+    first = text.index("rise_constraint (constraint_template_2x2)")
+    end = text.index("}", first)
+    table = "rise_constraint (constraint_template_5x2) {\n          values (%s);\n        " % values
+    return parse_liberty(text[:first] + table + text[end:])
+
+
+def test_a_constraint_with_an_extra_slew_point_keeps_the_middle_of_its_span():
+    # index 1, 1.5, 2, 4.5, 5: the middle of the span, 3, is nearest the third entry, 2
+    library = extra_point_library('"0, 0", "0, 0", "0, 0.4", "0, 0", "0, 0"', "1, 1.5, 2, 4.5, 5")
+    lines = specify.specify_lines(library.get_groups("cell")[0], specify.templates_of(library))
+    assert "    $setuphold(posedge CK, posedge D, 0.4000, -0.4000);" in lines
+
+
+def test_an_extra_point_would_move_the_middle_position():
+    # index 1, 1.2, 1.4, 3, 5: the middle position is 1.4, the middle of the span 3, the fourth entry
+    library = extra_point_library('"0, 0", "0, 0", "0, 0.9", "0, 0.4", "0, 0"', "1, 1.2, 1.4, 3, 5")
+    cell = library.get_groups("cell")[0]
+    assert "    $setuphold(posedge CK, posedge D, 0.4000, -0.4000);" in specify.specify_lines(
+        cell, specify.templates_of(library))
+    assert "    $setuphold(posedge CK, posedge D, 0.9000, -0.4000);" in specify.specify_lines(cell)
+
+
+def test_a_table_that_does_not_fit_its_template_fails():
+    library = extra_point_library('"0, 0", "0, 0", "0, 0.4", "0, 0"')
+    with pytest.raises(specify.SpecifyError, match="does not fit"):
+        specify.specify_lines(library.get_groups("cell")[0], specify.templates_of(library))

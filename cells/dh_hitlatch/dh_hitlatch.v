@@ -18,7 +18,7 @@ module dh_hitlatch (HIT, CLR, P);
     $width(posedge HIT, 0.3568);
     $width(negedge HIT, 0.3457);
     $width(posedge CLR, 0.3824);
-    $recrem(negedge CLR, posedge HIT, -0.1330, 0.1382);
+    $recrem(negedge CLR, posedge HIT, -0.1329, 0.1384);
   endspecify
   // specify from Liberty: end
 endmodule

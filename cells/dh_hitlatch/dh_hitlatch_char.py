@@ -1,7 +1,11 @@
 """Characterisation description of dh_hitlatch: arcs, side states, constraint and width pins, leakage states."""
 from itertools import product
 
+from tessel.characterise.characterise import CONSTRAINT_SLEWS_NS
 from tessel.characterise.plan import QUIET_NS, Plan
+
+# the kit's constraint grid with the middle of its first slew interval
+SPLIT_SLEWS_NS = [0.0186, 0.26748, 0.51636, 1.263, 2.5074]
 
 
 class HitLatch(Plan):
@@ -13,6 +17,17 @@ class HitLatch(Plan):
     ff = {"clocked_on": "HIT", "next_state": "1", "clear": "CLR"}
     # input edges that switch no output: (pin, when, rise key, fall key)
     passive = [("HIT", "P", "HIT", "HIT"), ("HIT", "!P", None, "HIT"), ("CLR", "!P", "CLR", "CLR")]
+
+    # Removal bends along the HIT slew in the kit's first slew interval, and recovery along the CLR
+    # slew, by more than the between-points allowance, so each takes that interval's middle as well.
+    constraint_grid = {
+        ("CLR", "HIT", "recovery_rising"): (SPLIT_SLEWS_NS, CONSTRAINT_SLEWS_NS),
+        ("CLR", "HIT", "removal_rising"): (CONSTRAINT_SLEWS_NS, SPLIT_SLEWS_NS),
+    }
+    # the middle of removal's grid cell of CLR 0.51636 to 1.263 ns and HIT 0.0186 to 0.51636 ns
+    between_points = {
+        ("CLR", "HIT", "removal_rising", "fall_constraint"): {"typ_1p20V_25C": [(0.88968, 0.26748)]},
+    }
 
     def _cleared(self, d, t):
         d.edge("CLR", t)

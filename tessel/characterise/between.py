@@ -2,9 +2,10 @@
 
 Liberty is interpolated between its grid points, so a table can be optimistic where no grid
 point is simulated. Each constraint table is bisected again at a few slew pairs between its
-points and compared with the bilinear interpolation that a timer makes. A point where Liberty asks
-for less than the cell needs, by more than the larger of 10 ps and 5%, is a miss, and every miss
-must stand in signoff/pending under its own key (and no other such key may stand there)."""
+points, and at those that the cell's description adds, and compared with the bilinear
+interpolation that a timer makes. A point where Liberty asks for less than the cell needs, by
+more than the larger of 10 ps and 5%, is a miss, and every miss must stand in signoff/pending
+under its own key (and no other such key may stand there)."""
 import argparse
 import sys
 from concurrent.futures import ProcessPoolExecutor
@@ -46,6 +47,51 @@ def points(index_1, index_2):
     for pair in chosen:
         if pair not in unique:
             unique.append(pair)
+    return unique
+
+
+def stated_points(plan, corner):
+    """The slew pairs that a cell's description adds at this corner, by (pin, related, timing type, direction)."""
+    if not isinstance(plan.between_points, dict):
+        raise BetweenError("%s's between_points is no dict" % plan.cell)
+    known = {(pin, related, kind, direction) for pin, related, kind, groups in plan.constraints()
+             for direction, _ in groups}
+    found = {}
+    for key, by_corner in plan.between_points.items():
+        if key not in known:
+            raise BetweenError("%s's between_points names %s, which is no constraint of its description"
+                               % (plan.cell, key))
+        if not isinstance(by_corner, dict) or not by_corner:
+            raise BetweenError("%s's between_points of %s names no corner" % (plan.cell, key))
+        for name, pairs in by_corner.items():
+            if name not in CORNERS:
+                raise BetweenError("%s's between_points of %s names %s, which is no corner" % (plan.cell, key, name))
+            try:
+                chosen = [(float(x), float(y)) for x, y in pairs]
+            except (TypeError, ValueError):
+                raise BetweenError("%s's between_points of %s at %s are not pairs of slews"
+                                   % (plan.cell, key, name)) from None
+            if not chosen:
+                raise BetweenError("%s's between_points of %s at %s lists no pair" % (plan.cell, key, name))
+            if name == corner:
+                found[key] = chosen
+    return found
+
+
+def table_points(table, stated):
+    """The check's own slew pairs of a table, then the stated ones, each slew pair once as its key prints it."""
+    chosen = points(table["index_1"], table["index_2"])
+    for x, y in stated.get((table["pin"], table["related"], table["kind"], table["direction"]), []):
+        if not (table["index_1"][0] <= x <= table["index_1"][-1] and table["index_2"][0] <= y <= table["index_2"][-1]):
+            raise BetweenError("the stated point (%.4g, %.4g) of %s %s lies outside its table"
+                               % (x, y, table["kind"], table["direction"]))
+        chosen.append((x, y))
+    unique, labels = [], set()
+    for x, y in chosen:
+        label = "%.4g,%.4g" % (x, y)
+        if label not in labels:
+            labels.add(label)
+            unique.append((x, y))
     return unique
 
 
@@ -187,9 +233,15 @@ def main(argv=None):
                 expected = bool(plan.constraints())
                 if not expected:
                     print("between: %s has no constraint at %s" % (cell, corner))
-                for n, table in enumerate(constraint_tables(text, cell, args.lib.format(corner=corner), expected)):
+                stated = stated_points(plan, corner)
+                tables = constraint_tables(text, cell, args.lib.format(corner=corner), expected)
+                lacking = set(stated) - {(t["pin"], t["related"], t["kind"], t["direction"]) for t in tables}
+                if lacking:
+                    raise BetweenError("%s's between_points name %s, which %s lacks"
+                                       % (cell, sorted(lacking), args.lib.format(corner=corner)))
+                for table in tables:
                     sides = sides_of(plan, table)
-                    for x, y in points(table["index_1"], table["index_2"]):
+                    for x, y in table_points(table, stated):
                         folder = Path(args.work, corner, cell, "%s_%s_%s_%s" % (table["pin"], table["related"],
                                                                                  table["kind"], table["direction"]),
                                       "%.4g_%.4g" % (x, y))

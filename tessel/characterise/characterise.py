@@ -72,7 +72,36 @@ def make_plan(setting):
 
 def check_description(setting):
     """Load and validate a cell's description against the ports of its netlist."""
-    plans.validate(make_plan(setting), ports(setting))
+    plan = make_plan(setting)
+    plans.validate(plan, ports(setting))
+    check_grids(plan)
+
+
+def constraint_grid(plan, pin, related, kind):
+    """Constrained and related slews of one constraint table: its description's own, else the kit's grid."""
+    index_1, index_2 = plan.constraint_grid.get((pin, related, kind), (CONSTRAINT_SLEWS_NS, CONSTRAINT_SLEWS_NS))
+    return [float(v) for v in index_1], [float(v) for v in index_2]
+
+
+def check_grids(plan):
+    """Refuse a constraint grid of no constraint, or one that does not rise over the kit's range."""
+    if not isinstance(plan.constraint_grid, dict):
+        raise DescriptionError("%s's constraint_grid is no dict" % plan.cell)
+    known = {(pin, related, kind) for pin, related, kind, _ in plan.constraints()}
+    for key, grid in plan.constraint_grid.items():
+        if key not in known:
+            raise DescriptionError("%s's constraint_grid names %s, which is no constraint of its description"
+                                   % (plan.cell, key))
+        try:
+            index_1, index_2 = constraint_grid(plan, *key)
+        except (TypeError, ValueError):
+            raise DescriptionError("%s's constraint_grid of %s is not two lists of slews" % (plan.cell, key)) from None
+        ends = (CONSTRAINT_SLEWS_NS[0], CONSTRAINT_SLEWS_NS[-1])
+        for index in (index_1, index_2):
+            rising = all(b > a for a, b in zip(index, index[1:]))
+            if len(index) < 2 or not rising or (index[0], index[-1]) != ends:
+                raise DescriptionError("%s's constraint_grid of %s gives %s, which must rise from %g to %g ns"
+                                       % (plan.cell, key, index, CONSTRAINT_SLEWS_NS[0], CONSTRAINT_SLEWS_NS[-1]))
 
 
 def ports(setting):
@@ -340,16 +369,15 @@ def width_point(setting, folder, pin, direction, sides, slew, order=None, accura
 
 
 def task_constraint(setting, folder, pin, related, kind, direction, sides):
-    """One constraint table on CONSTRAINT_SLEWS_NS squared, each point seeded from those before."""
-    n = len(CONSTRAINT_SLEWS_NS)
-    table = [[None] * n for _ in range(n)]
+    """One constraint table on its grid, each point seeded from those before."""
+    index_1, index_2 = constraint_grid(make_plan(setting), pin, related, kind)
+    table = [[None] * len(index_2) for _ in index_1]
     order = list(range(len(sides)))
-    for i in range(n):
-        for j in range(n):
+    for i, con_slew in enumerate(index_1):
+        for j, rel_slew in enumerate(index_2):
             seed, half_width = predict(table, i, j)
             table[i][j] = constraint_point(setting, Path(folder, "%d_%d" % (i, j)), pin, related, kind,
-                                           direction, sides, CONSTRAINT_SLEWS_NS[i], CONSTRAINT_SLEWS_NS[j],
-                                           seed, half_width, order)
+                                           direction, sides, con_slew, rel_slew, seed, half_width, order)
     return [[value + MARGIN_NS for value in row] for row in table]
 
 
@@ -504,7 +532,8 @@ def assemble(plan, results, name, chosen):
     for n, state in enumerate(plan.leakage_states()):
         figures["leakage"].append((state, results[name + ("leak", n)]))
     for pin, related, kind, groups in plan.constraints():
-        entry = {"pin": pin, "related": related, "type": kind, "tables": {}}
+        entry = {"pin": pin, "related": related, "type": kind, "tables": {},
+                 "index": constraint_grid(plan, pin, related, kind)}
         for direction, sides in groups:
             entry["tables"][direction] = results[name + ("constraint", pin, related, kind, direction)]
         figures["constraints"].append(entry)

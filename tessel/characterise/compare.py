@@ -44,11 +44,20 @@ def full_range(setting, folder, kind, pin, related, timing, direction, i, j):
                           accuracy=FULL_RANGE_ACCURACY) + ch.MARGIN_NS
 
 
+def _position(index, slew):
+    found = [n for n, value in enumerate(index) if abs(value - slew) < 1e-6]
+    if not found:
+        raise BetweenError("the table's index %s holds no slew of %g ns" % (index, slew))
+    return found[0]
+
+
 def liberty_value(text, cell, kind, pin, related, timing, direction, i, j):
+    """Liberty's value at point (i, j) of the kit's grid, wherever its table holds those slews."""
     if kind == "constraint":
         for table in constraint_tables(text, cell):
             if (table["pin"], table["related"], table["kind"], table["direction"]) == (pin, related, timing, direction):
-                return table["values"][i][j]
+                return table["values"][_position(table["index_1"], ch.CONSTRAINT_SLEWS_NS[i])][
+                    _position(table["index_2"], ch.CONSTRAINT_SLEWS_NS[j])]
         raise BetweenError("Liberty has no %s %s of %s" % (timing, direction, pin))
     from liberty.parser import parse_liberty
     library = parse_liberty(text)

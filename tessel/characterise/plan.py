@@ -27,8 +27,14 @@ class Plan:
     A cell with supply ports beyond VDD and VSS names them in supplies, each with its level. Every
     supply has a source of its own at the corner's vdd, VDD included, and the current of each counts
     in leakage and energy. power is the pg pin that powers the signal pins. A header names its
-    switched rail in switched, with the Liberty switch_function and pg_function of that pg pin."""
+    switched rail in switched, with the Liberty switch_function and pg_function of that pg pin.
+
+    constraint_grid gives a constraint its own constrained and related slews in place of the kit's
+    grid, keyed by (pin, related, timing type). between_points adds slew pairs to those that the
+    between-points check chooses, keyed by (pin, related, timing type, direction), then by corner."""
     constraint_when = {}
+    constraint_grid = {}
+    between_points = {}
     supplies = {}
     power = "VDD"
     switched = {}
