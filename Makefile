@@ -28,8 +28,10 @@ CML_SCHEMATICS := $(CML_CELLS:%=build/schematic/%.spice)
 CML_GDS := $(CML_CELLS:%=build/gds/%.gds)
 CML_LEFS := $(CML_CELLS:%=build/lef/%.lef)
 CML_EXTRACTED := $(CML_CELLS:%=build/extracted/%.spice)
+# the kit's flip-flop that the toggle bench runs beside hlo_tff, extracted from the kit's layout
+KIT_EXTRACTED := build/extracted/sg13g2_dfrbp_1.spice
 
-.PHONY: all views template schematic gds lef extract lib symmetry outer-rails boundary headroom header-study between bench-char compare-char pixel pixel-kit pixel-kit-place pytest signoff test pending clean
+.PHONY: all views template schematic gds lef extract lib symmetry outer-rails boundary headroom model header-study between bench-char compare-char pixel pixel-kit pixel-kit-place pytest signoff test pending clean
 
 all: views signoff pending
 
@@ -39,7 +41,7 @@ template: $(TEMPLATE)
 schematic: $(SCHEMATICS) $(CML_SCHEMATICS)
 gds: $(GDS) $(CML_GDS)
 lef: $(LEFS) $(CML_LEFS)
-extract: $(EXTRACTED) $(CML_EXTRACTED)
+extract: $(EXTRACTED) $(CML_EXTRACTED) $(KIT_EXTRACTED)
 lib: $(LIBS)
 
 $(TEMPLATE): tessel/template.py
@@ -91,6 +93,10 @@ build/extracted/%.spice: build/gds/%.gds build/schematic/%.spice
 	signoff extract signoff/tessel.toml $*
 	test -s $@
 
+$(KIT_EXTRACTED):
+	signoff extract signoff/tessel.toml sg13g2_dfrbp_1
+	test -s $@
+
 CHARACTERISE := $(PYTHON) -m tessel.characterise $(CELLS:%=--cell %) --netlist 'build/extracted/{cell}.spice' \
   --lef 'build/lef/{cell}.lef' --gds 'build/gds/{cell}.gds' --jobs $(JOBS)
 
@@ -122,6 +128,11 @@ boundary:
 # operating points, stage gains and swing of the extracted hlo_tff at the slow corner
 headroom: $(CML_EXTRACTED) $(CML_SCHEMATICS)
 	$(PYTHON) -m tessel.headroom --corner slow_1p08V_125C
+
+# the HLO delay model of the extracted hlo_tff beside the toggle bench's maximum rate, at both corners
+model: $(CML_EXTRACTED) $(CML_SCHEMATICS)
+	$(PYTHON) -m tessel.hlo_model --netlist build/extracted/hlo_tff.spice --schematic build/schematic/hlo_tff.spice \
+	  $(CORNERS:%=--corner %) --folder build/hlo-model --jobs $(JOBS)
 
 # the dh_pswitch header study: droop, off current, wake-up and area of each header kind and width
 # (a developer's step, about an hour of CPU)

@@ -13,7 +13,7 @@ The row cells are 7.56 um high on their own 0.48 um site, TesselDoubleSite, and 
 
 dh_cntbit muxes its clock inside the cell, so a change of SHIFT is a clock edge whenever the newly selected clock is high. SHIFT may rise only while SCK is low, and may fall only while SCK is low after a complete zero-filling read-out, when every CNT is low.
 
-hlo_tff's CML levels are VDD high and VDD - 350 mV low. Until cml_bias exists its bias comes from a fixture in signoff/tessel.toml. doc/hlo_study.rst gives its design point, WL/WR = 0.7, the static boundary and the operating points at the slow corner.
+hlo_tff's CML levels are VDD high and VDD - 350 mV low. Until cml_bias exists its bias comes from a fixture in signoff/tessel.toml. doc/hlo_study.rst gives its design point, WL/WR = 0.7, the static boundary, the operating points at the slow corner, its toggle rates beside a sg13g2_dfrbp_1 toggle stage and the delay model.
 
 The pixel (blocks/pixel/) counts hits with dh_hitlatch and eight dh_cntbit as a ripple down counter, and reads the count out MSB first through the same bits as a shift chain (ports HIT, SHUTTER, SI, SCK, SHIFT, SO, VDD, VSS). ORFS places and routes it in CoreSite rows beside kit cells, with a kit AND gate as the shutter until dh_shutter is drawn. pixel_kit (blocks/pixel_kit/) is the same function from kit cells only, mapped by Yosys, and serves as the reference for the later standby bench. doc/pixel.rst describes both.
 
@@ -24,9 +24,9 @@ On a fresh machine of the project's kind, from the repository's root:
     make                 # builds every view and the pixel, signs both off, prints signoff/pending
     bash .ci/run         # installs what the project uses and runs the tests (make test)
 
-`make test` builds every cell from source, extracts the cells and characterises the row cells, runs the pair-symmetry deck rules/pair_symmetry.drc on every CML block (`make symmetry`) and the outer-rail ground deck rules/outer_rail_ground.drc on every double-height cell (`make outer-rails`), checks the constraints between Liberty's grid points (`make between`), places and routes the pixel and maps pixel_kit (`make pixel pixel-kit`), runs pytest, then `signoff run signoff/tessel.toml` and `signoff run signoff/pixel.toml`, and ends by printing `signoff/pending`. The hold and divider benches of signoff/tessel.toml (`python3 -m tessel.hold`, `python3 -m tessel.divider`) simulate the extracted hlo_tff at both corners, and its switch bench (`python3 -m tessel.switch`) the extracted dh_pswitch. The read-out bench of signoff/pixel.toml (`python3 -m tessel.readout`) simulates the extracted pixel and pixel_kit at every corner, and its planted fault routes a changed pixel again. `make commit-views` copies rebuilt LEF and Liberty over the committed views in lef/ and lib/, which signoff compares with the rebuilt ones.
+`make test` builds every cell from source, extracts the cells and characterises the row cells, runs the pair-symmetry deck rules/pair_symmetry.drc on every CML block (`make symmetry`) and the outer-rail ground deck rules/outer_rail_ground.drc on every double-height cell (`make outer-rails`), checks the constraints between Liberty's grid points (`make between`), places and routes the pixel and maps pixel_kit (`make pixel pixel-kit`), runs pytest (spread over `JOBS` processes with pytest-xdist), then `signoff run signoff/tessel.toml` and `signoff run signoff/pixel.toml`, and ends by printing `signoff/pending`. The hold, divider and toggle benches of signoff/tessel.toml (`python3 -m tessel.hold`, `python3 -m tessel.divider`, `python3 -m tessel.toggle`) simulate the extracted hlo_tff at both corners, and its switch bench (`python3 -m tessel.switch`) the extracted dh_pswitch. The read-out bench of signoff/pixel.toml (`python3 -m tessel.readout`) simulates the extracted pixel and pixel_kit at every corner, and its planted fault routes a changed pixel again. The toggle bench finds the maximum and minimum toggle rates, the longest input transition, the supply current at 1 GHz and the energy per toggle of a chain of two hlo_tff, beside a chain of two sg13g2_dfrbp_1 toggle stages extracted from the kit's layout by `signoff extract` (build/extracted/sg13g2_dfrbp_1.spice, made by `make extract`). Every bench builds its decks and reads its results through one module, tessel/bench.py. `make commit-views` copies rebuilt LEF and Liberty over the committed views in lef/ and lib/, which signoff compares with the rebuilt ones.
 
-Two more targets are for developers and are not part of the tests. `make bench-char` characterises every cell afresh in build/bench-char and prints, for each cell and corner, the ngspice runs, transients and processes and their CPU seconds. `make compare-char` repeats one constraint and one pulse width of each cell with the earlier full-range bisection and compares them with the Liberty that `make lib` wrote. `make pixel-kit-place` places pixel_kit with ORFS for the area comparison in doc/pixel.rst. `make boundary` builds and extracts hlo_tff at each WL/WR from 0.3 to 0.8 and runs the hold bench on each (signoff/sweep.toml), and `make headroom` prints the operating points, stage gains and swing of the extracted hlo_tff at the slow corner. `make header-study` runs the dh_pswitch header study of doc/pswitch.rst (about an hour of CPU, with `HEADER_JOBS` ngspice runs at once).
+Two more targets are for developers and are not part of the tests. `make bench-char` characterises every cell afresh in build/bench-char and prints, for each cell and corner, the ngspice runs, transients and processes and their CPU seconds. `make compare-char` repeats one constraint and one pulse width of each cell with the earlier full-range bisection and compares them with the Liberty that `make lib` wrote. `make pixel-kit-place` places pixel_kit with ORFS for the area comparison in doc/pixel.rst. `make boundary` builds and extracts hlo_tff at each WL/WR from 0.3 to 0.8 and runs the hold bench on each (signoff/sweep.toml), and `make headroom` prints the operating points, stage gains and swing of the extracted hlo_tff at the slow corner. `make model` prints the HLO-FF paper's delays tpd, Tdelay and TPD and f_toggle of the extracted hlo_tff at both corners, from its operating points, beside the toggle bench's maximum rate (doc/hlo_study.rst). `make header-study` runs the dh_pswitch header study of doc/pswitch.rst (about an hour of CPU, with `HEADER_JOBS` ngspice runs at once).
 
 ## Tools
 
@@ -34,11 +34,11 @@ Two more targets are for developers and are not part of the tests. `make bench-c
 |---|---|
 | signoff | the project's sign-off: DRC, abutment, LVS, extraction, LEF, originality, logic, Liberty and arcs checks, our spec rows and planted faults. Only a last line of `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is on the pending list |
 | KLayout 0.30 | the Ruby layout generators (`klayout -b` with the kit's PCell library), the Python template measurement and LEF writer, and the Ruby pair-symmetry and outer-rail ground decks |
-| ngspice 45 | characterisation, the read-out, hold, divider, switch and headroom benches and the header study, with the kit's PSP models |
+| ngspice 45 | characterisation, the read-out, hold, divider, toggle, switch and headroom benches, the delay model's operating points and the header study, with the kit's PSP models |
 | OpenROAD-flow-scripts | placing and routing the pixel on the ihp-sg13g2 platform (`$FLOW_HOME`), with OpenROAD 26Q2 |
 | Yosys | mapping pixel_kit onto the kit's cells (and the flow's own synthesis) |
 | OpenSTA 3.1 (sta) | a test reads our Liberty, with dh_pswitch's switch-cell groups, and must see no warning |
-| Python 3.11 | the tools in tessel/, with PyYAML, klayout and liberty-parser, and pytest |
+| Python 3.11 | the tools in tessel/, with PyYAML, klayout and liberty-parser, and pytest with pytest-xdist |
 | Icarus Verilog | the Verilog models, and the read-out bench's expected words |
 | IHP SG13G2 0.3.0 | the kit, in `$PDK_ROOT/ihp-sg13g2` |
 
@@ -50,7 +50,7 @@ Two more targets are for developers and are not part of the tests. `make bench-c
 | layout/ | the Ruby template, device and routing helpers, and the CML block generator (cml.rb) |
 | rules/ | the KLayout pair-symmetry and outer-rail ground decks |
 | blocks/ | the pixel's Verilog, ORFS configuration, constraints and grid scripts, and pixel_kit's Verilog and Yosys script |
-| tessel/ | template measurement, schematic writer, LEF writer, characteriser with its between-points check, specify writer, Verilog to SPICE netlist writer, followpin rails check, read-out, hold and divider benches, static boundary and headroom tools, switch bench and header study |
+| tessel/ | template measurement, schematic writer, LEF writer, characteriser with its between-points check, specify writer, Verilog to SPICE netlist writer, followpin rails check, the bench module, read-out, hold, divider and toggle benches, the HLO delay model, static boundary and headroom tools, switch bench and header study |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | lef/, lib/ | committed LEF and Liberty views |
 | doc/ | the design review table, the template numbers, the comparison with the kit's cells, the pixel, the hlo_tff study and the dh_pswitch header study |
