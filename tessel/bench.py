@@ -295,6 +295,59 @@ def differential_error(difference, state):
     return ", ".join(reasons) or None
 
 
+# hlo_tff held with its clock stopped
+
+# the clock stopped high with the master holding Q = 1, and stopped low with the slave holding it
+HLO_PHASES = {
+    "CK high": {"CK": 1, "m": 1, "s": 1, "Q": 1},
+    "CK low": {"CK": 0, "m": 0, "s": 1, "Q": 1},
+}
+BALANCE_PROBE = "@n.xm.nsg13_lv_nmos[gm]"
+
+
+def hlo_node_probe(net):
+    """The probe of a port or an inner net of the hlo_tff instance xdut."""
+    return "v(%s)" % (net if net in HLO_PORTS else "xdut." + net)
+
+
+def hlo_held_deck(title, netlist, ports, corner, phase, probes):
+    """An operating point of hlo_tff with the clock stopped, started from the state that the phase names."""
+    vdd = corner["vdd"]
+    low = vdd - CML_SWING
+    state = HLO_PHASES[phase]
+    lines = preamble(title, corner, [netlist], res=True) + supplies(vdd)
+    lines += ["* bias fixture"] + cell_fixture(HLO_CELL)
+    clock = (vdd, low) if state["CK"] else (low, vdd)
+    lines += ["vck CK 0 %g" % clock[0], "vck_n CK_N 0 %g" % clock[1], "vsleep SLEEP 0 0", "vrst RST 0 0",
+              instance("xdut", HLO_CELL, ports, {port: port for port in HLO_PORTS})]
+    nodeset = []
+    for node in ("m", "s", "Q"):
+        complement = node + ("_N" if node == "Q" else "_n")
+        high, other = (vdd, low) if state[node] else (low, vdd)
+        nodeset += ["%s=%g" % (hlo_node_probe(node), high), "%s=%g" % (hlo_node_probe(complement), other)]
+    lines.append(".nodeset " + " ".join(nodeset))
+    return "\n".join(lines + control("op", probes))
+
+
+def held_error(nodes, phase, least):
+    """Why an operating point's nodes (net -> volts) do not hold the state that the phase names, or None."""
+    for node, level in HLO_PHASES[phase].items():
+        if node == "CK":
+            continue
+        difference = nodes[node] - nodes[node + ("_N" if node == "Q" else "_n")]
+        if difference * (1 if level else -1) < least:
+            return "%s: %s differential %.0f mV, not the state asked for" % (phase, node, difference * 1000)
+    return None
+
+
+def balance_deck(title, corner, w, l, current, drain, gate):
+    """One NMOS of a pair at balance (w, l in um): a current forced into its source, its body on VSS."""
+    lines = preamble(title, corner)
+    lines += ["vd d 0 %g" % drain, "vg g 0 %g" % gate, "is src 0 %g" % current,
+              "xm d g src 0 sg13_lv_nmos w=%gu l=%gu ng=1" % (w, l)]
+    return "\n".join(lines + control("op", [BALANCE_PROBE]))
+
+
 # devices and loads of a cell's netlist
 
 MODELS = KIT / "libs.tech/ngspice/models"
@@ -305,27 +358,39 @@ RPPD_TC1, RPPD_TC2, RPPD_TC1_HEAD = 170e-6, 0.4e-6, -950e-6
 RPPD_TNOM = 27.0
 
 
-def read_mos(path, cell, model="sg13_lv_nmos"):
-    """name -> (drain, gate, source, w, l) of each transistor of one model in a cell's subcircuit."""
+def subcircuit_elements(path, cell):
+    """name -> (nodes, parameters) of every element of a cell's subcircuit."""
     path = Path(path)
     if not path.is_file():
         raise BenchError("netlist %s is missing" % path)
     text = re.sub(r"\n\+", " ", path.read_text(errors="replace"))
-    devices, inside = {}, False
+    elements, inside, found = {}, False, False
     for line in text.splitlines():
         words = line.split()
         if not words or words[0].startswith("*"):
             continue
         if words[0].lower() == ".subckt":
             inside = words[1] == cell
+            found |= inside
         elif words[0].lower() == ".ends":
             inside = False
-        elif inside and model in words:
+        elif inside and not words[0].startswith("."):
             nodes = [w for w in words[1:] if "=" not in w]
-            params = dict(w.split("=", 1) for w in words if "=" in w)
-            if len(nodes) != 5 or "w" not in params or "l" not in params:
-                raise BenchError("unreadable transistor in %s: %s" % (path, line))
-            devices[words[0]] = (nodes[0], nodes[1], nodes[2], params["w"], params["l"])
+            params = dict(w.split("=", 1) for w in words[1:] if "=" in w)
+            elements[words[0]] = (nodes, params)
+    if not found:
+        raise BenchError("%s holds no subcircuit %s" % (path, cell))
+    return elements
+
+
+def read_mos(path, cell, model="sg13_lv_nmos"):
+    """name -> (drain, gate, source, w, l) of each transistor of one model in a cell's subcircuit."""
+    devices = {}
+    for name, (nodes, params) in subcircuit_elements(path, cell).items():
+        if model in nodes:
+            if len(nodes) != 5 or nodes[4] != model or "w" not in params or "l" not in params:
+                raise BenchError("unreadable transistor %s in %s: %s" % (name, path, " ".join(nodes)))
+            devices[name] = (nodes[0], nodes[1], nodes[2], params["w"], params["l"])
     if not devices:
         raise BenchError("%s holds no %s of %s" % (path, model, cell))
     return devices

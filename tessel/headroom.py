@@ -9,15 +9,10 @@ CELL = bench.HLO_CELL
 PORTS = bench.HLO_PORTS
 SWING = bench.CML_SWING
 NODES = ("m", "m_n", "s", "s_n", "Q", "Q_N", "mr", "sr", "ml", "sl", "tr", "tl", "qs", "vbi")
-# the clock stopped high with the master holding Q = 1, and stopped low with the slave holding it
-PHASES = {
-    "CK high": {"CK": 1, "m": 1, "s": 1, "Q": 1},
-    "CK low": {"CK": 0, "m": 0, "s": 1, "Q": 1},
-}
+PHASES = bench.HLO_PHASES
 PAIRS = (("reading", ("XMR1", "XMR2", "XSR1", "XSR2"), "XTR"), ("latching", ("XML1", "XML2", "XSL1", "XSL2"), "XTL"),
          ("output", ("XO1", "XO2"), "XTO"))
 LOADS = ("XRO1", "XRO2")
-GAIN_PROBE = "@n.xm.nsg13_lv_nmos[gm]"
 PARAMETERS = ("ids", "vdss", "vth", "gm")
 
 
@@ -25,8 +20,7 @@ class HeadroomError(bench.BenchError):
     pass
 
 
-def node_probe(node):
-    return "v(%s)" % (node if node in ("Q", "Q_N") else "xdut." + node)
+node_probe = bench.hlo_node_probe
 
 
 def device_probe(name, parameter):
@@ -35,23 +29,10 @@ def device_probe(name, parameter):
 
 def deck(netlist, ports, corner, phase, devices):
     """An operating point with the clock stopped, started from the state that the phase names."""
-    vdd = corner["vdd"]
-    low = vdd - SWING
-    state = PHASES[phase]
-    title = "* tessel headroom: %s at %s, %s" % (CELL, corner["name"], phase)
-    lines = bench.preamble(title, corner, [netlist], res=True) + bench.supplies(vdd)
-    lines += ["* bias fixture"] + bench.cell_fixture(CELL)
-    clock = (vdd, low) if state["CK"] else (low, vdd)
-    lines += ["vck CK 0 %g" % clock[0], "vck_n CK_N 0 %g" % clock[1], "vsleep SLEEP 0 0", "vrst RST 0 0",
-              bench.instance("xdut", CELL, ports, {port: port for port in PORTS})]
-    nodeset = []
-    for node, port in (("xdut.m", "m"), ("xdut.s", "s"), ("Q", "Q")):
-        high = state[port] == 1
-        nodeset += ["v(%s)=%g" % (node, vdd if high else low), "v(%s_n)=%g" % (node, low if high else vdd)]
-    lines.append(".nodeset " + " ".join(nodeset))
     probes = [node_probe(node) for node in NODES]
     probes += [device_probe(name, p) for name in devices for p in PARAMETERS]
-    return "\n".join(lines + bench.control("op", probes)), probes
+    title = "* tessel headroom: %s at %s, %s" % (CELL, corner["name"], phase)
+    return bench.hlo_held_deck(title, netlist, ports, corner, phase, probes), probes
 
 
 def operating_point(netlist, corner, phase, devices, folder):
@@ -68,12 +49,9 @@ def operating_point(netlist, corner, phase, devices, folder):
 
 def check_state(nodes, phase):
     """The operating point must hold the state that the phase names, or the table describes another circuit."""
-    for port, level in PHASES[phase].items():
-        if port == "CK":
-            continue
-        difference = nodes[port] - nodes[port + "_N" if port == "Q" else port + "_n"]
-        if difference * (1 if level else -1) < 0.1:
-            raise HeadroomError("%s: %s differential %.0f mV, not the state asked for" % (phase, port, difference * 1000))
+    error = bench.held_error(nodes, phase, 0.1)
+    if error:
+        raise HeadroomError(error)
 
 
 def levels(corner, phase, nodes):
@@ -122,14 +100,6 @@ def swing(corner, points, names, loads):
     return simulated, current * bench.load_ohms(w, l, corner.get("res", "typ"), corner["temp"])
 
 
-def gain_deck(corner, w, l, current, drain, gate):
-    """One device of a pair at balance: half the tail current forced into its source, body on VSS."""
-    lines = bench.preamble("* tessel headroom: balanced pair device at %s" % corner["name"], corner)
-    lines += ["vd d 0 %g" % drain, "vg g 0 %g" % gate, "is src 0 %g" % current,
-              "xm d g src 0 sg13_lv_nmos w=%gu l=%gu ng=1" % (w, l)]
-    return "\n".join(lines + bench.control("op", [GAIN_PROBE]))
-
-
 def stage_gains(corner, schematic, names, points, folder):
     """gm at balance times the load, for the reading, latching and output pairs."""
     nodes, params = points["CK high"]
@@ -143,9 +113,10 @@ def stage_gains(corner, schematic, names, points, folder):
         tail_current = abs(params[(names[tail], "ids")])
         drain, _gate, _source, w, l = schematic[on]
         load = (vdd - nodes[drain]) / abs(params[(names[on], "ids")])
-        text = gain_deck(corner, float(w.rstrip("u")), float(l.rstrip("u")), tail_current / 2, mid, mid)
+        text = bench.balance_deck("* tessel headroom: balanced pair device at %s" % corner["name"], corner,
+                                  float(w.rstrip("u")), float(l.rstrip("u")), tail_current / 2, mid, mid)
         log, _ = bench.run_deck(text, folder, "gain_%s" % role)
-        gm = bench.read_values(log, [GAIN_PROBE])[GAIN_PROBE]
+        gm = bench.read_values(log, [bench.BALANCE_PROBE])[bench.BALANCE_PROBE]
         found.append((role, gm, load, gm * load))
     return found
 

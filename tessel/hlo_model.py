@@ -20,16 +20,11 @@ SCHEMATIC = bench.ROOT / "build/schematic/hlo_tff.spice"
 EXTRACTED = bench.ROOT / "build/extracted/hlo_tff.spice"
 CORNERS = ("typ_1p20V_25C", "slow_1p08V_125C")
 
-# the clock stopped high with the master holding Q = 1, and stopped low with the slave holding it
-PHASES = {
-    "CK high": {"CK": 1, "m": 1, "s": 1, "Q": 1},
-    "CK low": {"CK": 0, "m": 0, "s": 1, "Q": 1},
-}
+PHASES = bench.HLO_PHASES
 # the operating point must hold its state by at least this differential
 LEAST_HELD = 0.1
 PARAMETERS = ("ids", "gm", "gds", "cgs", "cgd", "cgsol", "cgdol", "cjd", "cjs")
 LOAD_PARAMETER = "r_dc"
-BALANCE_PROBE = "@n.xm.nsg13_lv_nmos[gm]"
 
 
 @dataclass(frozen=True)
@@ -162,27 +157,10 @@ def spice_number(text):
 
 def read_elements(path, cell):
     """name -> (nodes, parameters) of every element of a cell's subcircuit."""
-    path = Path(path)
-    if not path.is_file():
-        raise ModelError("netlist %s is missing" % path)
-    text = re.sub(r"\n\+", " ", path.read_text(errors="replace"))
-    elements, inside, found = {}, False, False
-    for line in text.splitlines():
-        words = line.split()
-        if not words or words[0].startswith("*"):
-            continue
-        if words[0].lower() == ".subckt":
-            inside = words[1] == cell
-            found |= inside
-        elif words[0].lower() == ".ends":
-            inside = False
-        elif inside and not words[0].startswith("."):
-            nodes = [w for w in words[1:] if "=" not in w]
-            params = dict(w.split("=", 1) for w in words[1:] if "=" in w)
-            elements[words[0]] = (nodes, params)
-    if not found:
-        raise ModelError("%s holds no subcircuit %s" % (path, cell))
-    return elements
+    try:
+        return bench.subcircuit_elements(path, cell)
+    except bench.BenchError as error:
+        raise ModelError(str(error)) from None
 
 
 def read_loads(elements):
@@ -217,8 +195,7 @@ def fingers(elements, name):
 
 # operating points
 
-def node_probe(net):
-    return "v(%s)" % (net if net in PORTS else "xdut." + net)
+node_probe = bench.hlo_node_probe
 
 
 def device_probe(name, parameter):
@@ -231,22 +208,8 @@ def load_probe(name):
 
 def deck(netlist, ports, corner, phase, probes):
     """An operating point with the clock stopped, started from the state that the phase names."""
-    vdd = corner["vdd"]
-    low = vdd - bench.CML_SWING
-    state = PHASES[phase]
     title = "* tessel hlo model: %s at %s, %s" % (CELL, corner["name"], phase)
-    lines = bench.preamble(title, corner, [netlist], res=True) + bench.supplies(vdd)
-    lines += ["* bias fixture"] + bench.cell_fixture(CELL)
-    clock = (vdd, low) if state["CK"] else (low, vdd)
-    lines += ["vck CK 0 %g" % clock[0], "vck_n CK_N 0 %g" % clock[1], "vsleep SLEEP 0 0", "vrst RST 0 0",
-              bench.instance("xdut", CELL, ports, {port: port for port in PORTS})]
-    nodeset = []
-    for node in ("m", "s", "Q"):
-        complement = node + ("_N" if node == "Q" else "_n")
-        high, other = (vdd, low) if state[node] else (low, vdd)
-        nodeset += ["%s=%g" % (node_probe(node), high), "%s=%g" % (node_probe(complement), other)]
-    lines.append(".nodeset " + " ".join(nodeset))
-    return "\n".join(lines + bench.control("op", probes))
+    return bench.hlo_held_deck(title, netlist, ports, corner, phase, probes)
 
 
 def read_point(log, probes):
@@ -260,13 +223,10 @@ def read_point(log, probes):
 
 def check_state(point, phase):
     """The operating point must hold the state that the phase names, or its values describe another circuit."""
-    for node, level in PHASES[phase].items():
-        if node == "CK":
-            continue
-        complement = node + ("_N" if node == "Q" else "_n")
-        difference = point[node_probe(node)] - point[node_probe(complement)]
-        if difference * (1 if level else -1) < LEAST_HELD:
-            raise ModelError("%s: %s differential %.0f mV, not the state asked for" % (phase, node, difference * 1000))
+    nodes = {net: point[node_probe(net)] for net in ("m", "m_n", "s", "s_n", "Q", "Q_N")}
+    error = bench.held_error(nodes, phase, LEAST_HELD)
+    if error:
+        raise ModelError(error)
 
 
 @dataclass
@@ -323,15 +283,6 @@ def terminal_capacitance(point, schematic, names, member, net):
     name = names[member]
     parts = ("cjd", "cgd", "cgdol") if side == "d" else ("cjs", "cgs", "cgsol")
     return sum(point[device_probe(name, p)] for p in parts)
-
-
-def balance_deck(corner, w, l, current):
-    """One latching device at balance: half the latching tail current forced into its source, body on VSS."""
-    mid = corner["vdd"] - bench.CML_SWING / 2
-    lines = bench.preamble("* tessel hlo model: latching device at balance", corner)
-    lines += ["vd d 0 %g" % mid, "vg g 0 %g" % mid, "is src 0 %g" % current,
-              "xm d g src 0 %s w=%g l=%g ng=1" % (MODEL, w, l)]
-    return "\n".join(lines + bench.control("op", [BALANCE_PROBE]))
 
 
 # the model of hlo_tff
@@ -461,8 +412,11 @@ def model_corner(netlist, schematic_path, corner, folder):
     high = points["CK high"]
     current_l = abs(high[device_probe(names[LATCHING_TAIL], "ids")])
     sample = pairs[("master", "L")]
-    log, _seconds = bench.run_deck(balance_deck(corner, sample.w, sample.l, current_l / 2), folder, "balance")
-    gm_balance = read_point(log, [BALANCE_PROBE])[BALANCE_PROBE]
+    mid = corner["vdd"] - bench.CML_SWING / 2
+    text = bench.balance_deck("* tessel hlo model: latching device at balance", corner, sample.w * 1e6, sample.l * 1e6,
+                              current_l / 2, mid, mid)
+    log, _seconds = bench.run_deck(text, folder, "balance")
+    gm_balance = read_point(log, [bench.BALANCE_PROBE])[bench.BALANCE_PROBE]
     delta_v = current_l / gm_balance
 
     latches = []
