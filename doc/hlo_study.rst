@@ -281,7 +281,7 @@ hlo_tff it finds 9 pairs, all symmetric.
 Benches
 -------
 
-.. list-table:: signoff run signoff/tessel.toml, 2026-12-22, extracted cell
+.. list-table:: signoff run signoff/tessel.toml, 2026-12-23, extracted cell
    :header-rows: 1
 
    * - Row
@@ -296,6 +296,12 @@ Benches
    * - divider.count_errors (max 0)
      - 0
      - 0
+   * - toggle.supply_ua (max 500, typ only)
+     - 162.4
+     - not judged
+   * - toggle.ratio (goal 1.0, printed and not binding)
+     - 0.316 (missed)
+     - 0.449 (missed)
 
 The hold bench wakes the cell under reset and stops the clock for 1 us four
 times, high after 8 and after 9 more cycles and low after 8 and after 9 more,
