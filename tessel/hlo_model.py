@@ -321,6 +321,13 @@ class CornerModel:
     f_toggle: float
 
 
+def slowest(latches):
+    """The latch of the longest TPD, which sets the toggle rate: with a 50% clock each half period holds one TPD."""
+    if not latches:
+        raise ModelError("no latch to choose from")
+    return max(latches, key=lambda model: model.big_tpd)
+
+
 def operating_points(netlist, corner, schematic, names, loads, folder):
     """Both held operating points: phase -> probe -> value."""
     ports = bench.subcircuit_ports(netlist, CELL, PORTS)
@@ -436,7 +443,7 @@ def model_corner(netlist, schematic_path, corner, folder):
         big_tpd = hlo_delay(tpd, tdelay, alpha, delta_v, node.vo)
         latches.append(LatchModel(latch.name, c, l, node, rg_c, alpha, delta_v, tpd, tdelay, big_tpd))
 
-    f_toggle = toggle_frequency(max(model.big_tpd for model in latches))
+    f_toggle = toggle_frequency(slowest(latches).big_tpd)
     return CornerModel(corner["name"], latches, current_l, gm_balance, f_toggle)
 
 

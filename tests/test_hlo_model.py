@@ -247,3 +247,15 @@ def test_the_model_of_the_extracted_cell_at_typ(tmp_path):
         assert latch.node.rl == pytest.approx(bench.load_ohms(w, l, "typ", corner["temp"]), rel=0.02)
         assert latch.node.wiring > 0
     assert math.isfinite(model.f_toggle) and model.f_toggle > 0
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_the_slower_latch_sets_the_toggle_rate_in_either_order(order):
+    latches = [hlo_model.LatchModel("master", None, None, None, 0, 0.7, 0.1, 370e-12, 410e-12, 427e-12),
+               hlo_model.LatchModel("slave", None, None, None, 0, 0.7, 0.1, 470e-12, 460e-12, 532e-12)]
+    assert hlo_model.slowest([latches[k] for k in order]).name == "slave"
+
+
+def test_no_latch_fails():
+    with pytest.raises(hlo_model.ModelError):
+        hlo_model.slowest([])
