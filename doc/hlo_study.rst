@@ -444,8 +444,9 @@ kit stage's at typ, because its tails draw the same current at any rate.
 We compared the maximum rate once with a second simulation. The same search
 with a sine clock of the same amplitude (CK and CK_N 350 mV peak to peak in
 antiphase) on the same extracted netlist at typ gave 1.015 GHz, against
-1.021 GHz with the 50 ps edges (2026-12-23, tests/test_toggle.py, marked slow,
-which asserts agreement within a factor of 0.75 to 1.33). A sine's 10% to 90%
+1.021 GHz with the 50 ps edges (2026-12-23, toggle.chain_max to 1%).
+tests/test_toggle.py repeats both searches to 5% in every CI run and asserts a
+ratio between 0.75 and 1.33. A sine's 10% to 90%
 transition is 0.3 of its period, about 300 ps at this rate, so the limit is
 the cell's own delay and not the clock's edges.
 

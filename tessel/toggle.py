@@ -435,9 +435,13 @@ def energy_fj(search, vdd):
     return trial.supply_ua * 1e-6 * vdd / (trial.toggle_ghz * 1e9) * 1e15
 
 
-def chain_max(netlist, corner, folder, jobs=1, shape="ramp"):
+def chain_max(netlist, corner, folder, jobs=1, shape="ramp", tolerance=TOLERANCE):
     """The maximum toggle rate in GHz of the hlo_tff chain with a ramp or a sine clock of the CML swing."""
-    search = searched(Search(setup({"hlo": netlist}, corner, folder, shape), HLO, "max"), search_max, jobs)
+    search = Search(setup({"hlo": netlist}, corner, folder, shape), HLO, "max")
+    try:
+        search.value = bisect(search.at_rate, *MAX_BOUNDS, tolerance=tolerance, jobs=jobs)
+    except SearchError as error:
+        search.error = str(error)
     if search.error:
         raise bench.BenchError("%s: %s" % (search.title, search.error))
     return search.value

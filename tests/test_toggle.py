@@ -302,7 +302,8 @@ def test_the_extracted_chain_passes_at_1_ghz_at_the_tails_current(tmp_path):
 def test_a_sine_clock_gives_the_same_maximum_rate(tmp_path):
     assert EXTRACTED.is_file(), "%s is missing; make extract writes it" % EXTRACTED
     corner = bench.corner_of("typ_1p20V_25C")
+    # to 5% each, which is fine enough to catch a factor of 2 between the two
     with ThreadPoolExecutor(max_workers=2) as pool:
-        ramp, sine = pool.map(lambda shape: toggle.chain_max(EXTRACTED, corner, tmp_path / shape, shape=shape),
-                              ("ramp", "sine"))
+        ramp, sine = pool.map(lambda shape: toggle.chain_max(EXTRACTED, corner, tmp_path / shape, shape=shape,
+                                                             tolerance=0.05), ("ramp", "sine"))
     assert 0.75 < sine / ramp < 1.33, (ramp, sine)
