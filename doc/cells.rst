@@ -146,8 +146,12 @@ LEF and extraction, about half a minute.
 Of the 1,939 s of ngspice CPU in the new run, constraints take 961 s (2,437
 transients for 288 points), delay arcs 656 s (658 transients), pulse widths
 268 s (703 transients), leakage 31 s and the other input edges 24 s. The total
-is still over the plan's budget of 12 CPU-minutes, and signoff/pending keeps
-the row plan:budget:characterise with it. The arcs are the next target. Each
+was over the plan's budget of 12 CPU-minutes. On 2026-12-23, with dh_pswitch
+added and dh_hitlatch's finer recovery and removal grid, ``time make lib`` with
+4 jobs after the extraction took 11.1 CPU-minutes (user plus system, 169 s of
+wall time), of which 658 s were ngspice's. With the half minute of layout, LEF
+and extraction that is within the budget, so the pending row
+plan:budget:characterise was taken out. The arcs remain the largest share. Each
 of them is 7 transients held to a 5 to 25 ps step from start to end, the
 preparation of the state included. In the two-sided SI tables a point that its
 plane seeds costs 5 to 7 transients and a point of the first row or column 8 to
