@@ -149,7 +149,8 @@ transients for 288 points), delay arcs 656 s (658 transients), pulse widths
 was over the plan's budget of 12 CPU-minutes. On 2026-12-23, with dh_pswitch
 added and dh_hitlatch's finer recovery and removal grid, ``time make lib`` with
 4 jobs after the extraction took 11.1 CPU-minutes (user plus system, 169 s of
-wall time), of which 658 s were ngspice's. With the half minute of layout, LEF
+wall time). A run of the same characterisation into another folder that day
+spent 658 s of it in ngspice. With the half minute of layout, LEF
 and extraction that is within the budget, so the pending row
 plan:budget:characterise was taken out. The arcs remain the largest share. Each
 of them is 7 transients held to a 5 to 25 ps step from start to end, the
