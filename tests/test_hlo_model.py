@@ -243,7 +243,7 @@ def test_the_model_of_the_extracted_cell_at_typ(tmp_path):
     w, l = bench.read_loads(SCHEMATIC)["XRM1"]
     for latch in model.latches:
         assert 200e-6 < latch.reading.gmmax < 5e-3
-        # the operating point's load against the kit's rppd by hand, body and heads
+        # the operating point's load against the hand calculation of the kit's rppd, body and heads
         assert latch.node.rl == pytest.approx(bench.load_ohms(w, l, "typ", corner["temp"]), rel=0.02)
         assert latch.node.wiring > 0
     assert math.isfinite(model.f_toggle) and model.f_toggle > 0
