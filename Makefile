@@ -1,6 +1,8 @@
 # tessel-count: build the library views and sign them off
 SHELL := /bin/bash
 .ONESHELL:
+# every command of a recipe must succeed, not only its last one
+.SHELLFLAGS := -ec
 .DELETE_ON_ERROR:
 .SECONDEXPANSION:
 
@@ -124,6 +126,17 @@ compare-char: $(LIBS)
 # hlo_tff's static boundary: the hold bench on the extracted cell at each WL/WR (a developer's step)
 boundary:
 	$(PYTHON) -m tessel.boundary --jobs $(JOBS)
+
+# candidate sizings of hlo_tff (NAME:WR:D:RATIO, WR in um, D in uA per um of WR at typ), each built,
+# extracted and judged; by default the width sweep at the chosen density and ratio, whose CSV and plot
+# (toggle rate against WR beside the dfrbp_1 stage's rates of python3 -m tessel.toggle, 2026-12-23)
+# are doc/hlo_design_width09.csv and doc/hlo_wr_sweep.png (a developer's step)
+DESIGN_CANDIDATES ?= v04:4:16:0.9 v06:6:16:0.9 v08:8:16:0.9 v10:10:16:0.9 v11:11:16:0.9
+.PHONY: design
+design:
+	$(PYTHON) -m tessel.design --work build/design/width09 $(DESIGN_CANDIDATES:%=--candidate %)
+	cp build/design/width09/design.csv doc/hlo_design_width09.csv
+	$(PYTHON) -m tessel.wr_plot --csv doc/hlo_design_width09.csv --kit-typ 3.233 --kit-slow 1.955 --out doc/hlo_wr_sweep.png
 
 # operating points, stage gains and swing of the extracted hlo_tff at the slow corner
 headroom: $(CML_EXTRACTED) $(CML_SCHEMATICS)

@@ -25,6 +25,8 @@ module Tessel
     # that the symmetry deck compares
     UNIT_GAP = 0.90
     RESISTOR_PITCH = 1.40
+    # Metal3 end to end on one track
+    TRACK_SPACE = 0.30
     NWELL_ENCLOSURE = 0.31
     NTAP_NWELL = 0.24
     SUPPLIES = %w[VDD VSS].freeze
@@ -109,25 +111,31 @@ module Tessel
         @top = top
         @schematic = schematic
         @variants = {}
-        @placed = []
         @m2 = []
         @tracks = { lower: {}, upper: {} }
         @stubs = { lower: Hash.new { |h, k| h[k] = [] }, upper: Hash.new { |h, k| h[k] = [] } }
-        @vss_gates = []
-        @vss_strips = []
         @vdd_strips = []
       end
 
-      # row: entries [:pair, A, B] or [:single, NAME]; loads: resistor names; pmos: names above the channel
-      def build(row, loads, pmos)
-        entries = check_floorplan(row, loads, pmos)
-        row, loads, pmos = entries
-        assign_tracks(row, loads, pmos)
-        place_row(row)
-        place_taps_and_rails_y
-        place_loads(loads)
-        place_pmos(pmos)
-        place_feedthroughs
+      # row: entries [:pair, A, B] or [:single, NAME]; loads: resistor names; pmos: names above the channel;
+      # complements: pairs of nets that switch in opposite directions and so must not share a track side
+      def build(row, loads, pmos, complements = [])
+        row, loads, pmos = check_floorplan(row, loads, pmos)
+        @complement = {}
+        complements.each do |a, b|
+          @complement[a] = b
+          @complement[b] = a
+        end
+        collect_nets(row, loads, pmos)
+        plan_row(row)
+        plan_feedthroughs
+        plan_pmos(pmos)
+        plan_loads(loads)
+        assign_tracks
+        draw_row
+        draw_feedthroughs
+        draw_loads
+        draw_pmos
         draw_tracks
         draw_rails
         check_metal2
@@ -177,12 +185,12 @@ module Tessel
         [kept_row, kept_loads, kept_pmos]
       end
 
-      # Channel tracks: one Metal3 track for each net in each channel
+      # Nets of the two channels: drains and sources below the row, gates, loads and the PMOS above
 
-      def assign_tracks(row, loads, pmos)
+      def collect_nets(row, loads, pmos)
         lower = []
         upper = []
-        row.each do |kind, *names|
+        row.each do |_kind, *names|
           names.each do |n|
             d = @schematic[n]
             [d.drain, d.source].each { |net| lower << net unless SUPPLIES.include?(net) }
@@ -203,10 +211,6 @@ module Tessel
         @lower_nets = lower.uniq
         @upper_nets = upper.uniq
         @through = @lower_nets & @upper_nets
-      end
-
-      def track_y(channel, net)
-        @tracks[channel].fetch(net)
       end
 
       # Kit PCells
@@ -235,23 +239,16 @@ module Tessel
         { "w" => device.w * fingers * 1e-6, "l" => device.l * 1e-6, "ng" => fingers }
       end
 
-      # The NMOS row
+      # The NMOS row, left to right, before any height is known
 
-      def place_row(row)
-        lower_count = @lower_nets.size
-        @lower_base = RAIL_HALF + 0.55
-        @lower_nets.each_with_index { |net, k| @tracks[:lower][net] = @lower_base + k * PITCH }
-        @y_dev = @lower_base + (lower_count - 1) * PITCH + 0.60
+      def plan_row(row)
         x = UNIT_GAP
+        @units = []
         @tallest = 0.0
-        @gate_pads = []
-        row.each_with_index do |(kind, *names), k|
+        row.each do |kind, *names|
           devices = names.map { |n| @schematic[n] }
-          shape = variant(devices[0].model == "sg13_lv_nmos" ? "nmos" : "pmos", mos_params(devices[0], names.size))
+          shape = variant("nmos", mos_params(devices[0], names.size))
           left = x - shape.activ.left / 1000.0
-          insert(shape, left, @y_dev)
-          w = devices[0].w
-          @tallest = [@tallest, w].max
           columns = shape.columns.map { |c| left + c }
           gates = shape.gates.map { |a, b| left + (a + b) / 2 }
           if kind == :pair
@@ -263,18 +260,196 @@ module Tessel
             diffusion = [[columns[0], d.drain], [columns[1], d.source]]
             gate_nets = [[gates[0], d.gate]]
           end
-          diffusion.each { |cx, net| diffusion_terminal(cx, net) }
-          gate_nets.each { |gx, net| gate_terminal(gx, devices[0].l, w, net) }
-          @placed << [kind, names, left, shape]
-          x = left + shape.activ.right / 1000.0 + UNIT_GAP
-          x += feedthrough_room if k == row.size / 2 - 1
+          diffusion.each { |cx, net| @stubs[:lower][net] << cx unless net == "VSS" }
+          gate_nets.each do |gx, net|
+            raise LayoutError, "a gate on #{net}" if net == "VDD"
+            @stubs[:upper][net] << gx unless net == "VSS"
+          end
+          right = left + shape.activ.right / 1000.0
+          @units << { names: names, shape: shape, left: left, activ: [x, right], w: devices[0].w, l: devices[0].l,
+                      diffusion: diffusion, gates: gate_nets }
+          @tallest = [@tallest, devices[0].w].max
+          x = right + UNIT_GAP
         end
         @row_right = x
       end
 
-      # VSS and every net that both channels carry pass the row here on Metal2
-      def feedthrough_room
-        (@through.size + 1) * PITCH + 0.2
+      # Each net of both channels passes the row on Metal2 in a gap between two units or at an end of the
+      # row, the one nearest the middle of its terminals; VSS takes one to tie the substrate strip above
+      # the row to its rail
+      def plan_feedthroughs
+        gaps = @units.each_cons(2).map { |a, b| snap((a[:activ][1] + b[:activ][0]) / 2) }
+        gaps += [snap(@units.first[:activ][0] - UNIT_GAP / 2), snap(@units.last[:activ][1] + UNIT_GAP / 2)]
+        @feedthroughs = {}
+        wanted = @through.map do |net|
+          xs = @stubs[:lower][net] + @stubs[:upper][net]
+          [net, xs.sum / xs.size, xs.max - xs.min]
+        end
+        wanted.sort_by { |net, _centre, span| [span, net] }.each do |net, centre, _span|
+          raise LayoutError, "no gap left in the row for the feedthrough of #{net}" if gaps.empty?
+          gap = gaps.min_by { |g| [(g - centre).abs, g] }
+          gaps.delete(gap)
+          @feedthroughs[net] = gap
+          @stubs[:lower][net] << gap
+          @stubs[:upper][net] << gap
+        end
+        raise LayoutError, "no gap left in the row for the VSS feedthrough" if gaps.empty?
+        @vss_feedthrough = gaps.min_by { |g| [(g - @row_right / 2).abs, g] }
+      end
+
+      # Metal2 x positions that reach the upper channel from below, which a stub from above must clear
+      def upper_stub_xs
+        @stubs[:upper].values.flatten
+      end
+
+      # the kit's drawing grid is 5 nm
+      def snap(x)
+        ((x / 0.005).round * 0.005).round(3)
+      end
+
+      def snap_up(x)
+        ((x / 0.005 - 1e-6).ceil * 0.005).round(3)
+      end
+
+      def clear_of(x, taken)
+        taken.none? { |t| (t - x).abs < PITCH - 1e-9 }
+      end
+
+      # The PMOS above the loads' level, over its own nets' terminals, with a margin that the loads keep
+      def plan_pmos(names)
+        @pmos = []
+        @kept_out = []
+        names.each do |n|
+          d = @schematic[n]
+          raise LayoutError, "#{n}: drain on a supply" if SUPPLIES.include?(d.drain)
+          shape = variant("pmos", mos_params(d, 1))
+          xs = [d.drain, d.gate].flat_map { |net| @stubs[:upper][net] }
+          x = snap([(xs.empty? ? UNIT_GAP : xs.sum / xs.size) - 1.0, NWELL_ENCLOSURE + NTAP_NWELL].max)
+          loop do
+            left = x - shape.activ.left / 1000.0
+            columns = shape.columns.map { |c| left + c }
+            gx = shape.gates.map { |a, b| left + (a + b) / 2 }.first
+            drain_x = columns[0] - 0.3
+            taken = upper_stub_xs
+            if clear_of(drain_x, taken) && clear_of(gx, taken) && (gx - drain_x).abs >= PITCH &&
+               @kept_out.none? { |a, b| x < b && x + 3.0 > a }
+              right = left + shape.activ.right / 1000.0
+              tie_right = x + 1.0
+              outer = [right + NWELL_ENCLOSURE, tie_right + NTAP_NWELL].max
+              @pmos << { device: d, shape: shape, x: x, left: left, columns: columns, gx: gx, drain_x: drain_x,
+                         right: right, tie_right: tie_right }
+              @stubs[:upper][d.drain] << drain_x
+              @stubs[:upper][d.gate] << gx
+              @kept_out << [snap(x - NWELL_ENCLOSURE - 1.5) - 0.005, snap_up(outer + 1.5)]
+              break
+            end
+            x += 0.05
+          end
+        end
+      end
+
+      # Each load hangs from VDD over the terminals of its own net
+      def plan_loads(names)
+        @loads = []
+        wanted = names.map do |n|
+          r = @schematic[n]
+          low, high = [r.plus, r.minus].partition { |net| net != "VDD" }
+          raise LayoutError, "#{n} must run from VDD to one net" unless high == ["VDD"] && low.size == 1
+          xs = @stubs[:upper][low[0]]
+          [r, low[0], xs.empty? ? UNIT_GAP : xs.sum / xs.size]
+        end
+        previous = -Float::INFINITY
+        wanted.sort_by { |r, _net, centre| [centre, r.name] }.each do |r, net, centre|
+          x = snap([centre - r.w / 2, previous + RESISTOR_PITCH, UNIT_GAP + 0.2].max)
+          taken = upper_stub_xs
+          loop do
+            blocked = @kept_out.find { |a, b| x < b && x + r.w > a }
+            if blocked
+              x = snap_up(blocked[1])
+            elsif !clear_of(x + r.w / 2, taken)
+              x += 0.05
+            else
+              break
+            end
+          end
+          x = snap(x)
+          @loads << [r, net, x]
+          @stubs[:upper][net] << x + r.w / 2
+          previous = x
+        end
+      end
+
+      # Channel tracks: a left-edge packing of each net's span, with complementary nets whose spans
+      # overlap never on neighbouring tracks
+
+      def spans(channel)
+        (channel == :lower ? @lower_nets : @upper_nets).map do |net|
+          xs = @stubs[channel][net]
+          port = port_track?(channel, net)
+          raise LayoutError, "net #{net} has nothing on its #{channel} track" if xs.empty? && !port
+          # a port with no device still gets a labelled track
+          xs = [0.0] if xs.empty?
+          x1 = xs.min - VIA_HALF - 0.05
+          x2 = xs.max + VIA_HALF + 0.05
+          if port
+            x1 = 0.0
+            x2 = [x2, 0.8].max
+          end
+          [net, x1.round(3), x2.round(3)]
+        end
+      end
+
+      def port_track?(channel, net)
+        @schematic.ports.include?(net) && (channel == :upper || !@upper_nets.include?(net))
+      end
+
+      def pack(channel)
+        placed = []
+        spans(channel).sort_by { |net, x1, x2| [x1, x2, net] }.each do |net, x1, x2|
+          track = 0
+          loop do
+            free = placed.none? { |_n, t, a, b| t == track && a < x2 + TRACK_SPACE && x1 < b + TRACK_SPACE }
+            apart = placed.none? do |n, t, a, b|
+              @complement[net] == n && (t - track).abs < 2 && a < x2 + TRACK_SPACE && x1 < b + TRACK_SPACE
+            end
+            break if free && apart
+            track += 1
+          end
+          placed << [net, track, x1, x2]
+        end
+        @spans[channel] = placed
+        placed.map { |entry| entry[1] }.max.to_i + 1
+      end
+
+      def assign_tracks
+        @spans = {}
+        lower_count = pack(:lower)
+        upper_count = pack(:upper)
+        @lower_base = RAIL_HALF + 0.55
+        @spans[:lower].each { |net, t, _a, _b| @tracks[:lower][net] = @lower_base + t * PITCH }
+        @y_dev = @lower_base + (lower_count - 1) * PITCH + 0.60
+        @y_tap = @y_dev + @tallest + GATE_RISE + GATE_PAD_HALF + 0.55 + TAP_HALF
+        @upper_base = @y_tap + TAP_HALF + 0.70
+        @spans[:upper].each { |net, t, _a, _b| @tracks[:upper][net] = @upper_base + t * PITCH }
+        @upper_top = @upper_base + (upper_count - 1) * PITCH
+        @y_load = @upper_top + 1.0
+        top = @y_load
+        @loads.each { |r, _net, _x| top = [top, @y_load + r.l + 0.43].max }
+        @y_vdd = top + 0.6
+      end
+
+      def track_y(channel, net)
+        @tracks[channel].fetch(net)
+      end
+
+      # Drawing, once every height is known
+
+      def draw_row
+        @units.each do |unit|
+          insert(unit[:shape], unit[:left], @y_dev)
+          unit[:diffusion].each { |cx, net| diffusion_terminal(cx, net) }
+          unit[:gates].each { |gx, net| gate_terminal(gx, unit[:l], unit[:w], net) }
+        end
       end
 
       def diffusion_terminal(cx, net)
@@ -285,7 +460,6 @@ module Tessel
         end
         y = @y_dev + STRIP_VIA
         via1(cx, y)
-        @stubs[:lower][net] << cx
         metal2(net, cx, track_y(:lower, net), y)
       end
 
@@ -297,90 +471,53 @@ module Tessel
         Tessel.add_box(@top, :cont, gx - CONT_SIZE / 2, y - CONT_SIZE / 2, gx + CONT_SIZE / 2, y + CONT_SIZE / 2)
         Tessel.add_box(@top, :metal1, gx - PAD_LONG, y - GATE_M1_HALF_Y, gx + PAD_LONG, y + GATE_M1_HALF_Y)
         Tessel.add_box(@top, :via1, gx - VIA_HALF, y - VIA_HALF, gx + VIA_HALF, y + VIA_HALF)
-        @gate_pads << [gx, y, net]
-      end
-
-      # Substrate tie above the row, rails
-
-      def place_taps_and_rails_y
-        @y_tap = @y_dev + @tallest + GATE_RISE + GATE_PAD_HALF + 0.55 + TAP_HALF
-        @upper_base = @y_tap + TAP_HALF + 0.70
-        @upper_nets.each_with_index { |net, k| @tracks[:upper][net] = @upper_base + k * PITCH }
-        @upper_top = @upper_base + (@upper_nets.size - 1) * PITCH
-        # gate stubs run up to their tracks, or to the tie for a gate on VSS
-        @gate_pads.each do |gx, y, net|
-          if net == "VSS"
-            metal2(net, gx, y, @y_tap)
-            via1(gx, @y_tap)
-          else
-            raise LayoutError, "a gate on #{net}" if net == "VDD"
-            metal2(net, gx, y, track_y(:upper, net))
-            @stubs[:upper][net] << gx
-          end
+        if net == "VSS"
+          # a dummy's gate goes up to the substrate strip
+          metal2(net, gx, y, @y_tap)
+          via1(gx, @y_tap)
+        else
+          metal2(net, gx, y, track_y(:upper, net))
         end
       end
 
-      # Loads and PMOS above the upper channel
+      def draw_feedthroughs
+        x = @vss_feedthrough
+        via1(x, 0.0)
+        via1(x, @y_tap)
+        metal2("VSS", x, 0.0, @y_tap)
+        @feedthroughs.each { |net, fx| metal2(net, fx, track_y(:lower, net), track_y(:upper, net)) }
+      end
 
-      def place_loads(loads)
-        @y_load = @upper_top + 1.0
-        x = UNIT_GAP + 0.2
-        top = @y_load
-        loads.each do |n|
-          r = @schematic[n]
+      def draw_loads
+        @loads.each do |r, net, x|
           shape = variant("rppd", { "w" => r.w * 1e-6, "l" => r.l * 1e-6 })
-          x = free_x(x, @y_load - 0.28, r)
           insert(shape, x, @y_load)
           centre = x + r.w / 2
-          low, high = [r.plus, r.minus].partition { |net| net != "VDD" }
-          raise LayoutError, "#{n} must run from VDD to one net" unless high == ["VDD"] && low.size == 1
           # the PCell puts terminal 1 at the bottom
-          bottom_net = low[0]
           y_via = @y_load - 0.28
           via1(centre, y_via)
-          metal2(bottom_net, centre, y_via, track_y(:upper, bottom_net))
-          @stubs[:upper][bottom_net] << centre
+          metal2(net, centre, y_via, track_y(:upper, net))
           @vdd_strips << [centre - r.w / 2 + 0.02, @y_load + r.l + 0.13, centre + r.w / 2 - 0.02]
-          top = [top, @y_load + r.l + 0.43].max
-          x += RESISTOR_PITCH
-        end
-        @y_vdd = top + 0.6
-        @loads_right = x
-      end
-
-      # first x at or after x whose via stub keeps its space from every Metal2 stub below it
-      def free_x(x, y_via, resistor)
-        loop do
-          centre = x + resistor.w / 2
-          clear = @m2.none? do |net, mx, y1, y2|
-            (mx - centre).abs < PITCH && y2 > @upper_base - 0.5 && y1 < y_via + 0.2
-          end
-          return x if clear
-          x += 0.05
         end
       end
 
-      def place_pmos(names)
-        x = [@loads_right, @row_right].max + 1.5
-        names.each do |n|
-          d = @schematic[n]
-          shape = variant("pmos", mos_params(d, 1))
+      def draw_pmos
+        @pmos.each do |p|
+          d = p[:device]
+          shape = p[:shape]
+          columns = p[:columns]
+          gx = p[:gx]
           activ_top = @y_vdd - RAIL_HALF - 0.9
           activ_bottom = activ_top - d.w
-          left = x - shape.activ.left / 1000.0
-          insert(shape, left, activ_bottom)
-          columns = shape.columns.map { |c| left + c }
-          gx = shape.gates.map { |a, b| left + (a + b) / 2 }.first
+          insert(shape, p[:left], activ_bottom)
           # source up to VDD, drain and gate down to the upper channel
-          raise LayoutError, "#{n}: drain on a supply" if SUPPLIES.include?(d.drain)
           Tessel.add_box(@top, :metal1, columns[1] - 0.08, activ_top - 0.3, columns[1] + 0.08, @y_vdd)
           # the drain's via steps left, clear of the gate's stub
           y = activ_bottom + STRIP_VIA
-          drain_x = columns[0] - 0.3
+          drain_x = p[:drain_x]
           Tessel.add_box(@top, :metal1, drain_x, y - PAD_HALF, columns[0] + 0.08, y + PAD_HALF)
           via1(drain_x, y)
           metal2(d.drain, drain_x, y, track_y(:upper, d.drain))
-          @stubs[:upper][d.drain] << drain_x
           yg = activ_bottom - GATE_RISE
           Tessel.add_box(@top, :gatpoly, gx - d.l / 2, yg, gx + d.l / 2, activ_bottom)
           Tessel.add_box(@top, :gatpoly, gx - GATE_PAD_HALF, yg - GATE_PAD_HALF, gx + GATE_PAD_HALF, yg + GATE_PAD_HALF)
@@ -388,40 +525,16 @@ module Tessel
           Tessel.add_box(@top, :metal1, gx - PAD_LONG, yg - GATE_M1_HALF_Y, gx + PAD_LONG, yg + GATE_M1_HALF_Y)
           via1(gx, yg)
           metal2(d.gate, gx, yg, track_y(:upper, d.gate))
-          @stubs[:upper][d.gate] << gx
-          raise LayoutError, "#{n}: gate stub below the upper channel" if yg - 0.3 < @upper_top
+          raise LayoutError, "#{d.name}: gate stub below the upper channel" if yg - 0.3 < @upper_top
 
           # well with its tie under the VDD rail
-          right = left + shape.activ.right / 1000.0
+          x = p[:x]
           tie_left = x
-          tie_right = x + 1.0
+          tie_right = p[:tie_right]
           Tessel.add_box(@top, :activ, tie_left, @y_vdd - TAP_HALF, tie_right, @y_vdd + TAP_HALF)
           contacts(tie_left, tie_right, @y_vdd)
           Tessel.add_box(@top, :nwell, [x - NWELL_ENCLOSURE, tie_left - NTAP_NWELL].min, yg - GATE_PAD_HALF - 0.1,
-                         [right + NWELL_ENCLOSURE, tie_right + NTAP_NWELL].max, @y_vdd + TAP_HALF + NTAP_NWELL)
-          x = [right, tie_right].max + 1.5
-        end
-        @width = [x, @row_right, @loads_right].max.round(2)
-        @width = ((@width / 0.005).ceil * 0.005).round(3)
-      end
-
-      # Metal2 feedthroughs past the row for VSS and the nets of both channels
-
-      def place_feedthroughs
-        mid = @placed[@placed.size / 2 - 1]
-        _kind, _names, left, shape = mid
-        x = left + shape.activ.right / 1000.0 + UNIT_GAP + 0.1
-        (["VSS"] + @through).each do |net|
-          if net == "VSS"
-            via1(x, 0.0)
-            via1(x, @y_tap)
-            metal2(net, x, 0.0, @y_tap)
-          else
-            metal2(net, x, track_y(:lower, net), track_y(:upper, net))
-            @stubs[:lower][net] << x
-            @stubs[:upper][net] << x
-          end
-          x += PITCH
+                         [p[:right] + NWELL_ENCLOSURE, tie_right + NTAP_NWELL].max, @y_vdd + TAP_HALF + NTAP_NWELL)
         end
       end
 
@@ -430,27 +543,21 @@ module Tessel
       def draw_tracks
         @port_tracks = {}
         %i[lower upper].each do |channel|
-          @tracks[channel].each do |net, y|
-            xs = @stubs[channel][net]
-            port = @schematic.ports.include?(net) && (channel == :upper || !@upper_nets.include?(net))
-            xs += [0.0] if port
-            raise LayoutError, "net #{net} has nothing on its #{channel} track" if xs.empty?
-            x1 = xs.min - VIA_HALF - 0.05
-            x2 = xs.max + VIA_HALF + 0.05
-            if port
-              x1 = 0.0
-              x2 = [x2, 0.8].max
-            end
+          @spans[channel].each do |net, _track, x1, x2|
+            y = track_y(channel, net)
             Tessel.add_box(@top, :metal3, x1, y - WIRE_HALF, x2, y + WIRE_HALF)
             @stubs[channel][net].each do |sx|
               Tessel.add_box(@top, :via2, sx - VIA_HALF, y - VIA_HALF, sx + VIA_HALF, y + VIA_HALF)
             end
-            @port_tracks[net] = [x1, y - WIRE_HALF, [x1 + 0.6, x2].min, y + WIRE_HALF] if port
+            @port_tracks[net] = [x1, y - WIRE_HALF, [x1 + 0.6, x2].min, y + WIRE_HALF] if port_track?(channel, net)
           end
         end
       end
 
       def draw_rails
+        right = [@row_right, *@loads.map { |r, _n, x| x + r.w + UNIT_GAP }, *@pmos.map { |p| [p[:right], p[:tie_right]].max + 1.0 },
+                 *@spans.values.flatten(1).map { |entry| entry[3] + 0.3 }].max
+        @width = ((right / 0.005).ceil * 0.005).round(3)
         @bottom = -RAIL_HALF
         @height = @y_vdd + RAIL_HALF
         [[0.0, true], [@y_tap, true], [@y_vdd, false]].each do |y, substrate|
@@ -519,7 +626,7 @@ module Tessel
 
     # Command-line entry of a CML generator run under klayout -b
     # check, if given, is called with the schematic before anything is drawn
-    def self.generate(cell_dir, row, loads, pmos, check = nil)
+    def self.generate(cell_dir, row, loads, pmos, check = nil, complements: [])
       root = File.expand_path("..", __dir__)
       name = File.basename(cell_dir)
       out = defined?($out) && $out ? $out : File.join(root, "build/gds")
@@ -531,7 +638,7 @@ module Tessel
         layout.dbu = 0.001
         layout.technology_name = "sg13g2"
         top = layout.create_cell(name)
-        block = Block.new(layout, top, schematic).build(row, loads, pmos)
+        block = Block.new(layout, top, schematic).build(row, loads, pmos, complements)
         FileUtils.mkdir_p(out)
         path = File.join(out, "#{name}.gds")
         block.write(path)

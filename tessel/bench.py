@@ -49,10 +49,25 @@ PIXEL_PORTS = PIXEL_INPUTS + ("SO", "VDD", "VSS")
 SO_LOAD_F = 10e-15
 
 VALUE = re.compile(r"^(\S+)\s+=\s+(\S+)$")
+SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+NUMBER = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[tgkmunpf])?$", re.I)
 
 
 class BenchError(RuntimeError):
     pass
+
+
+def spice_number(text):
+    """A SPICE number with an optional scale suffix."""
+    match = NUMBER.match(text.strip())
+    if not match:
+        raise BenchError("unreadable number: %s" % text)
+    return float(match.group(1)) * SCALE.get((match.group(2) or "").lower(), 1.0)
+
+
+def micrometres(text):
+    """A SPICE length in um, rounded to 1 pm."""
+    return round(spice_number(text) * 1e6, 6)
 
 
 # corners and netlists
@@ -310,23 +325,57 @@ def hlo_node_probe(net):
     return "v(%s)" % (net if net in HLO_PORTS else "xdut." + net)
 
 
-def hlo_held_deck(title, netlist, ports, corner, phase, probes):
-    """An operating point of hlo_tff with the clock stopped, started from the state that the phase names."""
+# the nets of hlo_tff that hold no state: pair sources, tails, bias and the sleep inverter
+HLO_STATELESS = ("mr", "sr", "ml", "sl", "tr", "tl", "qs", "vbi", "sleep_n", "VBN")
+
+
+def hlo_state_nodeset(state, vdd, guess=None):
+    """A .nodeset line of a state of m, s and Q at the level standard, and of other nets at guessed volts."""
+    low = vdd - CML_SWING
+    pairs = []
+    for node in ("m", "s", "Q"):
+        complement = node + ("_N" if node == "Q" else "_n")
+        high, other = (vdd, low) if state[node] else (low, vdd)
+        pairs += ["%s=%g" % (hlo_node_probe(node), high), "%s=%g" % (hlo_node_probe(complement), other)]
+    pairs += ["%s=%.6g" % (hlo_node_probe(net), volts) for net, volts in sorted((guess or {}).items())]
+    return ".nodeset " + " ".join(pairs)
+
+
+def hlo_held_deck(title, netlist, ports, corner, phase, probes, guess=None, held=True):
+    """An operating point of hlo_tff with the clock stopped, started from the state that the phase names.
+
+    guess gives more nets' starting volts. With held False the deck has no .nodeset, and ngspice
+    settles at the balanced point."""
     vdd = corner["vdd"]
     low = vdd - CML_SWING
     state = HLO_PHASES[phase]
     lines = preamble(title, corner, [netlist], res=True) + supplies(vdd)
-    lines += ["* bias fixture"] + cell_fixture(HLO_CELL)
+    lines += ["* bias fixture"] + hlo_fixture(netlist)
     clock = (vdd, low) if state["CK"] else (low, vdd)
     lines += ["vck CK 0 %g" % clock[0], "vck_n CK_N 0 %g" % clock[1], "vsleep SLEEP 0 0", "vrst RST 0 0",
               instance("xdut", HLO_CELL, ports, {port: port for port in HLO_PORTS})]
-    nodeset = []
-    for node in ("m", "s", "Q"):
-        complement = node + ("_N" if node == "Q" else "_n")
-        high, other = (vdd, low) if state[node] else (low, vdd)
-        nodeset += ["%s=%g" % (hlo_node_probe(node), high), "%s=%g" % (hlo_node_probe(complement), other)]
-    lines.append(".nodeset " + " ".join(nodeset))
+    if held:
+        lines.append(hlo_state_nodeset(state, vdd, guess))
     return "\n".join(lines + control("op", probes))
+
+
+def hlo_stateless_levels(netlist, ports, corner, phase, folder, name):
+    """net -> volts of the stateless nets at the cell's balanced point, with the clock stopped in a phase.
+
+    A Newton iteration from the state's levels alone can fail on a larger cell, and ngspice's gmin
+    stepping then settles at balance, so a held point starts from these levels as well."""
+    probes = [hlo_node_probe(net) for net in HLO_STATELESS]
+    title = "* tessel: %s at %s, %s, balanced" % (HLO_CELL, corner["name"], phase)
+    log, _ = run_deck(hlo_held_deck(title, netlist, ports, corner, phase, probes, held=False), folder, name)
+    values = read_values(log, probes)
+    return {net: values[hlo_node_probe(net)] for net in HLO_STATELESS}
+
+
+def hlo_held_run(title, netlist, ports, corner, phase, probes, folder, name):
+    """The log of a held operating point, started from the state and the balanced point's other levels."""
+    guess = hlo_stateless_levels(netlist, ports, corner, phase, folder, name + "_balanced")
+    log, _ = run_deck(hlo_held_deck(title, netlist, ports, corner, phase, probes, guess), folder, name)
+    return log
 
 
 def held_error(nodes, phase, least):
@@ -430,6 +479,48 @@ def load_ohms(w, l, res, temp):
     body = sheet_resistance(res) * l / (w + RPPD_DW) * (1 + RPPD_TC1 * rise + RPPD_TC2 * rise * rise)
     heads = 2 * RPPD_RZ / (w * 1e-6) * (1 + RPPD_TC1_HEAD * rise)
     return body + heads
+
+
+# the bias fixture of hlo_tff
+
+def hlo_fixture_lines(load_w, load_l, tail_w, tail_l):
+    """The SPICE lines that stand in for hlo_tff's bias, sizes in um.
+
+    A replica rppd of a load's size is held at the swing, and its current is mirrored into a
+    diode of the reading tail's size, so that the tails carry the swing over a load at each corner."""
+    return ["XRB VDD rbv VSS rppd w=%gu l=%gu" % (load_w, load_l),
+            "ERB rbe VSS VDD VSS 1",
+            "VRB rbe rbv %g" % CML_SWING,
+            "FRB VDD VBN VRB -1",
+            "XMB VBN VBN VSS VSS sg13_lv_nmos w=%gu l=%gu ng=1" % (tail_w, tail_l)]
+
+
+def read_bias_sizes(path, cell=HLO_CELL):
+    """w and l in um of the load on net m and of the reading tail (gate vbi, drain tr) of hlo_tff.
+
+    The extractor writes some devices source first, so tr may stand on either channel terminal."""
+    loads, tails = [], []
+    for name, (nodes, params) in subcircuit_elements(path, cell).items():
+        if "rppd" in nodes and "m" in nodes[:2]:
+            loads.append((name, params))
+        elif "sg13_lv_nmos" in nodes and len(nodes) == 5 and nodes[1] == "vbi" and "tr" in (nodes[0], nodes[2]):
+            tails.append((name, params))
+    found = []
+    for what, devices in (("loads on m", loads), ("reading tails (gate vbi, drain tr)", tails)):
+        if len(devices) != 1:
+            sizes = ", ".join("%s w=%s l=%s" % (name, params.get("w"), params.get("l")) for name, params in devices)
+            raise BenchError("%s in %s has %d %s, not one%s" % (cell, path, len(devices), what, sizes and ": " + sizes))
+        name, params = devices[0]
+        try:
+            found += [micrometres(params[key]) for key in ("w", "l")]
+        except KeyError as error:
+            raise BenchError("%s in %s has no %s" % (name, path, error)) from None
+    return tuple(found)
+
+
+def hlo_fixture(netlist):
+    """The bias fixture of the hlo_tff in a netlist, sized from its own load and reading tail."""
+    return hlo_fixture_lines(*read_bias_sizes(netlist))
 
 
 def read_loads(path):

@@ -1,20 +1,17 @@
 """Static boundary of hlo_tff: the least WL/WR at which the extracted cell holds through the hold bench."""
 import argparse
 import os
-import shutil
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
 import yaml
 
-from tessel import bench
+from tessel import bench, design
 
 ROOT = bench.ROOT
 CELL = bench.HLO_CELL
 CORNERS = ("typ_1p20V_25C", "slow_1p08V_125C")
-RATIOS = ("0.3", "0.35", "0.4", "0.45", "0.5", "0.55", "0.6", "0.7", "0.8")
-AUTORUN = bench.KIT / "libs.tech/klayout/tech/pymacros/autorun.lym"
+RATIOS = ("0.3", "0.35", "0.4", "0.45", "0.5", "0.55", "0.6", "0.65", "0.7", "0.8", "0.9", "1.0")
 # the locked hold rows: no count error, and at least 50 mV held
 HELD_LIMIT_MV = 50.0
 FIGURES = ("count_errors", "held_diff_mv")
@@ -47,40 +44,14 @@ def boundary(results):
     return least
 
 
-def run(command, log):
-    # The kit's PCell library writes and deletes one fixed file name in the temp folder, so
-    # generators running side by side each get the run's own folder.
-    temp = log.parent / "tmp"
-    temp.mkdir(exist_ok=True)
-    done = subprocess.run(command, cwd=ROOT, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
-                          env=dict(os.environ, OMP_NUM_THREADS="1", TMPDIR=str(temp)))
-    log.write_text(done.stdout)
-    if done.returncode != 0:
-        raise BoundaryError("%s exited with %d, see %s" % (command[0], done.returncode, log))
-    return done.stdout
+run = design.run
 
 
 def build(ratio, work):
     """Schematic, layout and extraction of the cell at one ratio, in its own folder."""
-    folder = work / ratio
-    if folder.exists():
-        shutil.rmtree(folder)
-    sizes_folder = folder / CELL
-    sizes_folder.mkdir(parents=True)
     sizes = yaml.safe_load((ROOT / "cells" / CELL / (CELL + ".yaml")).read_text())
     sizes["ratio"] = float(ratio)
-    (sizes_folder / (CELL + ".yaml")).write_text(yaml.safe_dump(sizes))
-    shutil.copyfile(ROOT / "cells" / CELL / (CELL + ".spice.in"), sizes_folder / (CELL + ".spice.in"))
-    run([sys.executable, "-m", "tessel.schematic", str(sizes_folder), "--out", str(folder)], folder / "schematic.log")
-    run(["klayout", "-b", "-rm", str(AUTORUN), "-r", str(ROOT / "cells" / CELL / (CELL + ".rb")),
-         "-rd", "out=%s" % folder, "-rd", "schematic=%s" % (folder / (CELL + ".spice")),
-         "-rd", "sizes=%s" % (sizes_folder / (CELL + ".yaml"))], folder / "layout.log")
-    run(["signoff", "extract", "-j", "1", "-D", "ratio=%s" % ratio, "--out", str(folder / "signoff"),
-         "--to", str(folder / "extracted"), "signoff/sweep.toml", CELL], folder / "extract.log")
-    netlist = folder / "extracted" / (CELL + ".spice")
-    if not netlist.is_file():
-        raise BoundaryError("signoff extract wrote no %s" % netlist)
-    return netlist
+    return design.build(work / ratio, sizes)
 
 
 def hold(ratio, corner, netlist, work):

@@ -68,7 +68,7 @@ def deck(run, netlist, ports, corner, wave):
     vdd = corner["vdd"]
     low = vdd - bench.CML_SWING
     lines = bench.preamble("* tessel divider bench: %s at %s" % (CELL, corner["name"]), corner, [netlist], res=True)
-    lines += bench.supplies(vdd) + ["* bias fixture"] + bench.cell_fixture(CELL)
+    lines += bench.supplies(vdd) + ["* bias fixture"] + bench.hlo_fixture(netlist)
     lines += source("vck", "CK", clock_changes(run), low, vdd, 0)
     lines += source("vck_n", "CK_N", clock_changes(run), vdd, low, 0)
     lines += source("vsleep", "SLEEP", [(run.sleep_falls, 0)], 0, vdd, 1)

@@ -27,19 +27,14 @@ def device_probe(name, parameter):
     return "@n.xdut.%s.nsg13_lv_nmos[%s]" % (name.lower(), parameter)
 
 
-def deck(netlist, ports, corner, phase, devices):
-    """An operating point with the clock stopped, started from the state that the phase names."""
+def operating_point(netlist, corner, phase, devices, folder):
+    """Node volts and device values with the clock stopped, started from the state that the phase names."""
+    ports = bench.subcircuit_ports(netlist, CELL, PORTS)
+    name = "headroom_%s" % phase.replace(" ", "_").lower()
     probes = [node_probe(node) for node in NODES]
     probes += [device_probe(name, p) for name in devices for p in PARAMETERS]
     title = "* tessel headroom: %s at %s, %s" % (CELL, corner["name"], phase)
-    return bench.hlo_held_deck(title, netlist, ports, corner, phase, probes), probes
-
-
-def operating_point(netlist, corner, phase, devices, folder):
-    ports = bench.subcircuit_ports(netlist, CELL, PORTS)
-    name = "headroom_%s" % phase.replace(" ", "_").lower()
-    text, probes = deck(netlist, ports, corner, phase, devices)
-    log, _ = bench.run_deck(text, folder, name)
+    log = bench.hlo_held_run(title, netlist, ports, corner, phase, probes, folder, name)
     values = bench.read_values(log, probes)
     nodes = {node: values[node_probe(node)] for node in NODES}
     params = {(name, p): values[device_probe(name, p)] for name in devices for p in PARAMETERS}

@@ -143,16 +143,12 @@ def itf_sheet_resistance(layer="GatPoly", path=ITF):
 
 # netlist
 
-SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
-NUMBER = re.compile(r"^([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[tgkmunpf])?$", re.I)
-
-
 def spice_number(text):
     """A SPICE number with an optional scale suffix."""
-    match = NUMBER.match(text.strip())
-    if not match:
-        raise ModelError("unreadable number: %s" % text)
-    return float(match.group(1)) * SCALE.get((match.group(2) or "").lower(), 1.0)
+    try:
+        return bench.spice_number(text)
+    except bench.BenchError as error:
+        raise ModelError(str(error)) from None
 
 
 def read_elements(path, cell):
@@ -204,12 +200,6 @@ def device_probe(name, parameter):
 
 def load_probe(name):
     return "@n.xdut.%s.nr1[%s]" % (name.lower(), LOAD_PARAMETER)
-
-
-def deck(netlist, ports, corner, phase, probes):
-    """An operating point with the clock stopped, started from the state that the phase names."""
-    title = "* tessel hlo model: %s at %s, %s" % (CELL, corner["name"], phase)
-    return bench.hlo_held_deck(title, netlist, ports, corner, phase, probes)
 
 
 def read_point(log, probes):
@@ -338,7 +328,8 @@ def operating_points(netlist, corner, schematic, names, loads, folder):
     points = {}
     for phase in PHASES:
         run = "op_%s" % phase.replace(" ", "_").lower()
-        log, _seconds = bench.run_deck(deck(netlist, ports, corner, phase, probes), folder, run)
+        title = "* tessel hlo model: %s at %s, %s" % (CELL, corner["name"], phase)
+        log = bench.hlo_held_run(title, netlist, ports, corner, phase, probes, folder, run)
         points[phase] = read_point(log, probes)
         check_state(points[phase], phase)
     return points

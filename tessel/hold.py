@@ -144,7 +144,7 @@ def deck(sequence, netlist, ports, corner, wave):
     """A batch deck that simulates the hold sequence and writes the probes to wave."""
     vdd = corner["vdd"]
     lines = bench.preamble("* tessel hold bench: %s at %s" % (CELL, corner["name"]), corner, [netlist], res=True)
-    lines += bench.supplies(vdd) + ["* bias fixture"] + bench.cell_fixture(CELL)
+    lines += bench.supplies(vdd) + ["* bias fixture"] + bench.hlo_fixture(netlist)
     lines += source("vck", "CK", changes_of(sequence, "CK"), vdd - bench.CML_SWING, vdd, 0)
     lines += source("vck_n", "CK_N", changes_of(sequence, "CK"), vdd, vdd - bench.CML_SWING, 0)
     lines += source("vsleep", "SLEEP", changes_of(sequence, "SLEEP"), 0, vdd, 1)

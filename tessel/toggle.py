@@ -239,7 +239,7 @@ def deck(chain, netlist, ports, corner, ghz, transition_ps, wave, shape="ramp"):
     lines += bench.supplies(vdd, VDD1=vdd, VDD2=vdd)
     lines += clock_lines(chain, vdd, ghz, transition_ps, shape)
     if chain.key == "hlo":
-        lines += ["* bias fixture"] + bench.cell_fixture(bench.HLO_CELL) + ["vsleep SLEEP 0 0"]
+        lines += ["* bias fixture"] + bench.hlo_fixture(netlist) + ["vsleep SLEEP 0 0"]
         lines += bench.pwl("vrst", "RST", bench.levels([(0, 1), (RESET_FALLS, 0)], 0, vdd, 1, EDGE))
         shared = {"SLEEP": "SLEEP", "RST": "RST", "VBN": "VBN", "VSS": "VSS"}
         first = dict(shared, CK="CK", CK_N="CK_N", Q="Q1", Q_N="Q1_N", VDD="VDD1")

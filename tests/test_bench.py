@@ -84,6 +84,50 @@ def test_a_missing_garbled_or_absent_fixture_fails(name, cell, message):
         bench.cell_fixture(cell, CASES / name if name else bench.CONFIG)
 
 
+ROOT = Path(__file__).resolve().parent.parent
+BUILT = {"schematic": ROOT / "build/schematic/hlo_tff.spice", "extracted": ROOT / "build/extracted/hlo_tff.spice"}
+LOAD = "XRM1 VDD m VSS rppd w=0.5u l=3.99u"
+TAIL = "XTR tr vbi VSS VSS sg13_lv_nmos w=28.8u l=0.5u ng=1"
+
+
+@pytest.mark.parametrize("view", sorted(BUILT))
+def test_the_fixture_of_the_built_cell_is_the_signoff_text(view):
+    # signoff's logic check writes the text of signoff/tessel.toml, the benches the netlist's own
+    assert BUILT[view].is_file(), "%s is missing; make schematic extract writes it" % BUILT[view]
+    assert bench.hlo_fixture(BUILT[view]) == bench.cell_fixture("hlo_tff")
+
+
+def test_the_fixture_takes_the_load_and_the_reading_tail_of_the_netlist(tmp_path):
+    lines = bench.hlo_fixture(cell_netlist(tmp_path, LOAD, "XRM2 VDD m_n VSS rppd w=0.5u l=3.99u", TAIL,
+                                           "XTL tl vbi VSS VSS sg13_lv_nmos w=20.16u l=0.5u ng=1"))
+    assert lines == ["XRB VDD rbv VSS rppd w=0.5u l=3.99u", "ERB rbe VSS VDD VSS 1", "VRB rbe rbv 0.35",
+                     "FRB VDD VBN VRB -1", "XMB VBN VBN VSS VSS sg13_lv_nmos w=28.8u l=0.5u ng=1"]
+
+
+def test_an_extracted_tail_written_source_first_is_read(tmp_path):
+    path = cell_netlist(tmp_path, "X2 VDD m VSS rppd l=12u w=0.5u b=0",
+                        "X13 VSS vbi tr VSS sg13_lv_nmos ad=3.4p pd=20.68u w=10u l=0.5u pre_layout=0")
+    assert bench.read_bias_sizes(path) == (0.5, 12.0, 10.0, 0.5)
+
+
+@pytest.mark.parametrize("lines, message", [
+    ((TAIL,), "0 loads on m"),
+    ((LOAD,), "0 reading tails"),
+    ((LOAD, "XRM3 VDD m VSS rppd w=0.5u l=12u", TAIL), "2 loads on m, not one: XRM1 w=0.5u l=3.99u, XRM3"),
+    ((LOAD, TAIL, "XTR2 tr vbi VSS VSS sg13_lv_nmos w=10u l=0.5u ng=1"), "2 reading tails"),
+    (("XRM1 VDD m VSS rppd l=3.99u", TAIL), "XRM1 .* has no 'w'"),
+    (("XRM1 VDD m VSS rppd w=0.5x l=3.99u", TAIL), "unreadable number: 0.5x"),
+])
+def test_a_netlist_without_one_load_and_one_tail_fails(tmp_path, lines, message):
+    with pytest.raises(bench.BenchError, match=message):
+        bench.hlo_fixture(cell_netlist(tmp_path, *lines))
+
+
+def test_a_missing_netlist_has_no_fixture(tmp_path):
+    with pytest.raises(bench.BenchError, match="missing"):
+        bench.hlo_fixture(tmp_path / "none.spice")
+
+
 # deck lines
 
 def test_a_change_at_time_zero_sets_the_start_level():
@@ -252,3 +296,39 @@ def test_a_bench_without_a_netlist_fails(tmp_path, monkeypatch):
     monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
     with pytest.raises(bench.BenchError, match="no netlist"):
         bench.arguments("hold", "", ["--folder", str(tmp_path)])
+
+
+def test_the_state_nodeset_holds_the_state_and_the_guessed_levels():
+    line = bench.hlo_state_nodeset(bench.HLO_PHASES["CK low"], 1.2, {"vbi": 0.4756, "mr": 0.68})
+    assert line.startswith(".nodeset v(xdut.m)=0.85 v(xdut.m_n)=1.2 v(xdut.s)=1.2 v(xdut.s_n)=0.85 v(Q)=1.2 v(Q_N)=0.85")
+    assert line.endswith("v(xdut.mr)=0.68 v(xdut.vbi)=0.4756")
+    assert bench.hlo_state_nodeset(bench.HLO_PHASES["CK high"], 1.08).count("=") == 6
+
+
+def test_a_held_point_starts_from_the_balanced_levels(monkeypatch, tmp_path):
+    netlist = tmp_path / "cell.spice"
+    netlist.write_text(".subckt hlo_tff CK CK_N Q Q_N SLEEP RST VBN VDD VSS\n"
+                       "X1 VDD m VSS rppd w=0.5u l=4u\nX2 tr vbi VSS VSS sg13_lv_nmos w=10u l=0.3u\n.ends\n")
+    decks = {}
+
+    def run(text, folder, name):
+        decks[name] = text
+        if name.endswith("_balanced"):
+            return "\n".join("%s = 0.5" % bench.hlo_node_probe(net) for net in bench.HLO_STATELESS), 0.0
+        return "v(q) = 1.1", 0.0
+
+    monkeypatch.setattr(bench, "run_deck", run)
+    corner = {"name": "typ_1p20V_25C", "process": "tt", "res": "typ", "temp": 25.0, "vdd": 1.2}
+    monkeypatch.setattr(bench, "preamble", lambda *args, **kwargs: ["* title"])
+    log = bench.hlo_held_run("* held", netlist, list(bench.HLO_PORTS), corner, "CK high", ["v(Q)"], tmp_path, "op")
+    assert log == "v(q) = 1.1"
+    assert ".nodeset" not in decks["op_balanced"]
+    assert "vck CK 0 1.2" in decks["op_balanced"] and "vck_n CK_N 0 0.85" in decks["op_balanced"]
+    assert "v(xdut.vbi)=0.5" in decks["op"] and "v(VBN)=0.5" in decks["op"] and "v(xdut.m)=1.2" in decks["op"]
+
+
+def test_a_balanced_point_without_a_stateless_net_fails(monkeypatch, tmp_path):
+    monkeypatch.setattr(bench, "run_deck", lambda text, folder, name: ("v(xdut.mr) = 0.5", 0.0))
+    monkeypatch.setattr(bench, "hlo_held_deck", lambda *args, **kwargs: "deck")
+    with pytest.raises(bench.BenchError, match="printed no"):
+        bench.hlo_stateless_levels("cell.spice", [], {"name": "typ", "vdd": 1.2}, "CK low", tmp_path, "b")

@@ -5,6 +5,7 @@ from pathlib import Path
 
 import numpy as np
 import pytest
+import yaml
 
 from tessel import bench, toggle
 
@@ -152,7 +153,9 @@ def test_the_run_ends_after_the_last_rise_and_the_tran_line_reaches_it():
 
 def test_each_cell_has_its_own_supply_and_the_fixture_stays_on_vdd(tmp_path):
     corner = bench.corner_of("typ_1p20V_25C")
-    text = toggle.deck(toggle.HLO, "cell.spice", bench.HLO_PORTS, corner, 1.0, 40, tmp_path / "w.txt")
+    netlist = tmp_path / "cell.spice"
+    netlist.write_text(".subckt hlo_tff %s\n%s\n.ends\n" % (" ".join(bench.HLO_PORTS), "\n".join(BIAS)))
+    text = toggle.deck(toggle.HLO, netlist, bench.HLO_PORTS, corner, 1.0, 40, tmp_path / "w.txt")
     lines = text.splitlines()
     assert "vvdd1 VDD1 0 1.2" in lines and "vvdd2 VDD2 0 1.2" in lines
     assert "x1 CK CK_N Q1 Q1_N SLEEP RST VBN VDD1 VSS hlo_tff" in lines
@@ -214,10 +217,14 @@ def test_a_missing_waveform_fails(tmp_path):
 
 # the command
 
+# the load and the reading tail that the benches size the bias fixture from
+BIAS = ("XRM1 VDD m VSS rppd w=0.5u l=12u", "XTR tr vbi VSS VSS sg13_lv_nmos w=10u l=0.5u ng=1")
+
+
 def stand_ins(tmp_path):
-    """Netlists with the right ports and no devices, for runs whose ngspice is replaced."""
+    """Netlists with the right ports and no devices but hlo_tff's bias sizes, for runs whose ngspice is replaced."""
     ours, kit = tmp_path / "hlo_tff.spice", tmp_path / "kit.spice"
-    ours.write_text(".subckt hlo_tff %s\n.ends\n" % " ".join(bench.HLO_PORTS))
+    ours.write_text(".subckt hlo_tff %s\n%s\n.ends\n" % (" ".join(bench.HLO_PORTS), "\n".join(BIAS)))
     kit.write_text(".subckt sg13g2_dfrbp_1 %s\n.ends\n" % " ".join(toggle.KIT_PORTS))
     return ["--netlist", str(ours), "--kit-netlist", str(kit), "--folder", str(tmp_path / "run")]
 
@@ -293,8 +300,10 @@ def test_the_extracted_chain_passes_at_1_ghz_at_the_tails_current(tmp_path):
     trial = toggle.setup({"hlo": EXTRACTED}, corner, tmp_path).run(toggle.HLO, "one", 1.0)
     assert trial.passed, trial.reasons
     assert trial.toggle_ghz == pytest.approx(1.0, rel=0.01)
-    # the reading and output tails carry 350 mV over a load each, the latching tail 0.7 of that
-    tails = 2.7 * bench.CML_SWING / bench.load_ohms(0.5, 12, "typ", corner["temp"]) * 1e6
+    # the reading and output tails carry 350 mV over a load each, the latching tail WL/WR of that
+    sizes = yaml.safe_load((ROOT / "cells/hlo_tff/hlo_tff.yaml").read_text())
+    load = bench.load_ohms(sizes["load"]["w"], sizes["load"]["l"], "typ", corner["temp"])
+    tails = (2 + sizes["ratio"]) * bench.CML_SWING / load * 1e6
     assert trial.supply_ua == pytest.approx(tails, rel=0.15)
 
 
