@@ -1,8 +1,9 @@
 Design review table
 ===================
 
-The plan was reviewed once before any design work, and a second reading of the
-plan and the specification added four more cases. This table keeps every
+The plan was reviewed once before any design work, a second reading of the
+plan and the specification added four more cases, and a third review worked
+the design point for speed on a schematic. This table keeps every
 finding with the test, run or planned part that answers it. A row whose part is
 not built yet also stands in ``signoff/pending``, so CI prints it on every run.
 
@@ -25,11 +26,12 @@ First review
      - Design point for a stage gain of at least 2 at the slow corner (about
        10 uA/um, 350 mV), ratio chosen from the measured static boundary with
        margin, every divider stage static.
-     - hlo_tff runs its reading pairs at 5.3 uA/um with 350 mV loads (stage
-       gain 3.17 at the slow corner). The extracted cell's static boundary is
-       0.45 at the slow corner and 0.40 at the typical one (``make boundary``),
-       and WL/WR = 0.7 holds 227.5 mV there. The locked hold rows pass in
-       signoff (doc/hlo_study.rst).
+     - hlo_tff runs its reading pairs at 16 uA/um with 350 mV loads (stage
+       gain 2.19 at the slow corner, the densest candidate above 2). The
+       extracted cell's static boundary is 0.65 at the slow corner and 0.55 at
+       the typical one (``make boundary``, 2026-12-23), and WL/WR = 0.9 holds
+       284.7 mV there. The locked hold rows pass in signoff
+       (doc/hlo_study.rst).
    * - 2
      - A held slave's Q is below the level standard, so the next hlo_tff in a
        divide chain flips within 1.4 ns.
@@ -38,7 +40,7 @@ First review
        internal nodes.
      - hlo_tff has the output stage (XO1, XO2, XTO) and takes the feedback
        from s and s_n. The locked divider row passes at both corners on the
-       extracted cell, and the output swing is 377 mV at the slow corner.
+       extracted cell, and the output swing is 346 mV at the slow corner.
    * - 3
      - The only routed block needed cells that may only be drawn after the
        central cells pass.
@@ -83,7 +85,7 @@ First review
        hlo_tff.
      - The extracted cell's operating points at the slow corner are in
        doc/hlo_study.rst (``make headroom``). The off clock transistor carries
-       0.2% of the tail at 350 mV.
+       at most 0.86% of the tail at 350 mV (2026-12-23).
    * - 8
      - The CML flip-flops wake from SLEEP in a state no model can state.
      - moderate
@@ -173,3 +175,74 @@ with the rule that the part must keep.
        pixel), and every bit above a load bit is a load bit too, with LD held
        until SHIFT is low and the clocks have settled.
      - Not built yet (dh_cntbit_ld).
+
+
+Review of the speed design point
+--------------------------------
+
+These five findings came from a review of the design point for speed, worked
+on a schematic with estimated wiring, after the first hlo_tff divided at about
+a third of the rate of a sg13g2_dfrbp_1 stage. doc/hlo_study.rst gives the
+procedure and each run named here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 26 30
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 12
+     - 1.5 times the dfrbp_1 stage cannot be reached by sizing within 500 uA.
+     - serious
+     - The ratio to the dfrbp_1 stage is a stretch row with a goal of 1.0, the
+       budget of 500 uA at typ binds, and the design point follows the paper's
+       order with the compact block and the ratio as the levers.
+     - The toggle table at the chosen point (WR = 10 um at 16 uA/um, WL/WR =
+       0.9): 3.29 GHz at typ and 2.588 GHz at slow, 1.018 and 1.324 times the
+       dfrbp_1 stage, at 475.4 uA (``signoff run signoff/tessel.toml``,
+       2026-12-23). The toggle_ratio row is met at both corners and
+       supply_current passes.
+   * - 13
+     - Denser pairs lose the latch, and a toggle row on the first cell alone
+       passes a cell that runs free.
+     - serious
+     - The toggle bench counts both cells of its chain, and every candidate is
+       judged by the hold and divider benches.
+     - tests/test_toggle.py has a chain whose load cell runs free, which the
+       bench must fail. tessel/design.py runs hold, divider and levels on every
+       candidate (doc/hlo_study.rst, Design procedure).
+   * - 14
+     - The 50 mV hold row passes a cell whose Q is too small for the next
+       stage.
+     - serious
+     - Signoff's levels on Q in every state of its vectors, which step both
+       clock phases, and the divider row at both corners judge every
+       candidate.
+     - The candidate at 22 uA/um (WR = 10 um, WL/WR = 0.7, python3 -m
+       tessel.design --work build/design/density, 2026-12-23) held 136.5 mV
+       at slow, above the 50 mV row, but Q sat at 0.804 V in the CK-low phase
+       against 0.78 V, so the levels failed, and the divider missed 33 counts
+       at slow. It was not chosen.
+   * - 15
+     - Clock and reading pairs steer with less margin at higher density.
+     - moderate
+     - The headroom table per node at the slow corner at the chosen point.
+     - ``make headroom`` (2026-12-23) in doc/hlo_study.rst: the off clock
+       transistors carry 0.86% and 0.73% of their tails, the off reading
+       device 1.1%, and the tails keep 0.167 V or more above VDSAT. The fully
+       switched reading and output devices keep 0.078 V and 0.064 V, against
+       0.011 V and 0.000 V before.
+   * - 16
+     - Wiring between complementary nodes is worth about 1.6 times in toggle
+       rate.
+     - moderate
+     - A compact block whose complementary nets do not run side by side, with
+       the extracted capacitances before and after.
+     - The capacitance table in doc/hlo_study.rst (``python3 -m
+       tessel.wiring``): 2.62 fF between m and m_n and 2.48 fF between s and
+       s_n, against 12.96 and 14.85 fF, in 799 um2 against 1575 um2. The
+       compact block at the old sizes toggled 1.36 times faster than the old
+       block. tests/test_wiring.py holds both couplings below 5 fF.

@@ -83,7 +83,7 @@ def test_the_block_has_its_ports_on_metal3_its_supplies_on_metal1_and_its_origin
 def test_a_schematic_of_another_ratio_is_refused(tmp_path):
     result = generate(ROOT / "cells/hlo_tff/hlo_tff.rb", tmp_path, schematic(tmp_path, ratio=0.5))
     assert result.returncode != 0
-    assert "not WL/WR = 0.7" in result.stderr
+    assert "not WL/WR = 0.9" in result.stderr
 
 
 @pytest.mark.parametrize("case, message", [

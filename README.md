@@ -13,7 +13,7 @@ The row cells are 7.56 um high on their own 0.48 um site, TesselDoubleSite, and 
 
 dh_cntbit muxes its clock inside the cell, so a change of SHIFT is a clock edge whenever the newly selected clock is high. SHIFT may rise only while SCK is low, and may fall only while SCK is low after a complete zero-filling read-out, when every CNT is low.
 
-hlo_tff's CML levels are VDD high and VDD - 350 mV low. Until cml_bias exists its bias comes from a fixture in signoff/tessel.toml. doc/hlo_study.rst gives its design point, WL/WR = 0.7, the static boundary, the operating points at the slow corner, its toggle rates beside a sg13g2_dfrbp_1 toggle stage and the delay model.
+hlo_tff's CML levels are VDD high and VDD - 350 mV low. Until cml_bias exists its bias comes from a fixture in signoff/tessel.toml. doc/hlo_study.rst gives its design point for speed (WR = 10 um at 16 uA/um, WL/WR = 0.9), the static boundary, the operating points at the slow corner, its toggle rates beside a sg13g2_dfrbp_1 toggle stage and the delay model.
 
 The pixel (blocks/pixel/) counts hits with dh_hitlatch and eight dh_cntbit as a ripple down counter, and reads the count out MSB first through the same bits as a shift chain (ports HIT, SHUTTER, SI, SCK, SHIFT, SO, VDD, VSS). ORFS places and routes it in CoreSite rows beside kit cells, with a kit AND gate as the shutter until dh_shutter is drawn. pixel_kit (blocks/pixel_kit/) is the same function from kit cells only, mapped by Yosys, and serves as the reference for the later standby bench. doc/pixel.rst describes both.
 
@@ -26,7 +26,7 @@ On a fresh machine of the project's kind, from the repository's root:
 
 `make test` builds every cell from source, extracts the cells and characterises the row cells, runs the pair-symmetry deck rules/pair_symmetry.drc on every CML block (`make symmetry`) and the outer-rail ground deck rules/outer_rail_ground.drc on every double-height cell (`make outer-rails`), checks the constraints between Liberty's grid points (`make between`), places and routes the pixel and maps pixel_kit (`make pixel pixel-kit`), runs pytest (spread over `JOBS` processes with pytest-xdist), then `signoff run signoff/tessel.toml` and `signoff run signoff/pixel.toml`, and ends by printing `signoff/pending`. The hold, divider and toggle benches of signoff/tessel.toml (`python3 -m tessel.hold`, `python3 -m tessel.divider`, `python3 -m tessel.toggle`) simulate the extracted hlo_tff at both corners, and its switch bench (`python3 -m tessel.switch`) the extracted dh_pswitch. The read-out bench of signoff/pixel.toml (`python3 -m tessel.readout`) simulates the extracted pixel and pixel_kit at every corner, and its planted fault routes a changed pixel again. The toggle bench finds the maximum and minimum toggle rates, the longest input transition, the supply current at 1 GHz and the energy per toggle of a chain of two hlo_tff, beside a chain of two sg13g2_dfrbp_1 toggle stages extracted from the kit's layout by `signoff extract` (build/extracted/sg13g2_dfrbp_1.spice, made by `make extract`). Every bench builds its decks and reads its results through one module, tessel/bench.py. `make commit-views` copies rebuilt LEF and Liberty over the committed views in lef/ and lib/, which signoff compares with the rebuilt ones.
 
-Two more targets are for developers and are not part of the tests. `make bench-char` characterises every cell afresh in build/bench-char and prints, for each cell and corner, the ngspice runs, transients and processes and their CPU seconds. `make compare-char` repeats one constraint and one pulse width of each cell with the earlier full-range bisection and compares them with the Liberty that `make lib` wrote. `make pixel-kit-place` places pixel_kit with ORFS for the area comparison in doc/pixel.rst. `make boundary` builds and extracts hlo_tff at each WL/WR from 0.3 to 0.8 and runs the hold bench on each (signoff/sweep.toml), and `make headroom` prints the operating points, stage gains and swing of the extracted hlo_tff at the slow corner. `make model` prints the HLO-FF paper's delays tpd, Tdelay and TPD and f_toggle of the extracted hlo_tff at both corners, from its operating points, beside the toggle bench's maximum rate (doc/hlo_study.rst). `make header-study` runs the dh_pswitch header study of doc/pswitch.rst (about an hour of CPU, with `HEADER_JOBS` ngspice runs at once).
+Two more targets are for developers and are not part of the tests. `make bench-char` characterises every cell afresh in build/bench-char and prints, for each cell and corner, the ngspice runs, transients and processes and their CPU seconds. `make compare-char` repeats one constraint and one pulse width of each cell with the earlier full-range bisection and compares them with the Liberty that `make lib` wrote. `make pixel-kit-place` places pixel_kit with ORFS for the area comparison in doc/pixel.rst. `make boundary` builds and extracts hlo_tff at each WL/WR from 0.3 to 1.0 and runs the hold bench on each (signoff/sweep.toml), and `make headroom` prints the operating points, stage gains and swing of the extracted hlo_tff at the slow corner. `make design` (tessel/design.py) builds candidate sizings of hlo_tff, each in its own folder extracted through signoff/sweep.toml with `-D folder=`, and judges each by the hold, divider and toggle benches, the levels on Q, the stage gains and the delay model. tessel/wr_plot.py draws the toggle rate against WR from its CSV, which is how doc/hlo_wr_sweep.png is made (matplotlib is in the test extras). `make model` prints the HLO-FF paper's delays tpd, Tdelay and TPD and f_toggle of the extracted hlo_tff at both corners, from its operating points, beside the toggle bench's maximum rate (doc/hlo_study.rst). `make header-study` runs the dh_pswitch header study of doc/pswitch.rst (about an hour of CPU, with `HEADER_JOBS` ngspice runs at once).
 
 ## Tools
 
