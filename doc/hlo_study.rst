@@ -943,8 +943,9 @@ net_*_19_84 in the current one). In the old extraction each body net had about
 1.4 fF to VSS and 0.025 fF to its load node, and in the current one about
 0.5 fF and 0.023 fF. The kit's rppd model (r3_cmc in
 libs.tech/ngspice/models/resistors_mod.lib, ca = 90 aF/um2 and cp = 25 aF/um,
-half at each end) already puts the body's capacitance on its terminals. In an
-ngspice AC run (build/floating, 2026-12-23) the load node sees 0.61 fF for a
+half at each end) already puts the body's capacitance on its terminals. In a
+one-off ngspice AC run of a single rppd (a script that is not kept in the
+repository, 2026-12-23) the load node sees 0.61 fF for a
 0.5 um by 12 um load and 0.23 fF for a 0.5 um by 4 um load, and the floating
 copies reach the node through 0.025 fF at most. So ``signoff extract`` leaves
 nothing off the circuit, and no pending row is needed. The node load of
@@ -1159,7 +1160,7 @@ times, and one to a net that follows the node counts less than once. At a
 corner C the command is
 ``python3 -m tessel.latch_delay --netlist build/extracted/hlo_tff.spice --schematic build/schematic/hlo_tff.spice --corner C``.
 
-.. list-table:: Slave delay after a rising clock edge (python3 -m tessel.latch_delay, 2026-12-23, extracted netlist, output in build/latch_delay_CORNER.out, the before row from the old point at commit ce08bc4 in build/latch-delay2/current)
+.. list-table:: Slave delay after a rising clock edge (python3 -m tessel.latch_delay, 2026-12-23, extracted netlist, the before row on the old point's extracted netlist at commit ce08bc4)
    :header-rows: 1
 
    * - Figure
