@@ -11,6 +11,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from tessel import bench
+from tessel import wiring as wiring_table
 
 CELL = bench.HLO_CELL
 PORTS = bench.HLO_PORTS
@@ -172,16 +173,11 @@ def read_loads(elements):
 
 def wiring(elements, node, complement):
     """The capacitors to a node, those to its complement counted twice, as the two swing opposite ways."""
-    total = 0.0
-    for name, (nodes, _params) in elements.items():
-        if not name.upper().startswith("C"):
-            continue
-        if len(nodes) != 3:
-            raise ModelError("unreadable capacitor %s: %s" % (name, " ".join(nodes)))
-        ends = nodes[:2]
-        if node in ends and ends[0] != ends[1]:
-            total += spice_number(nodes[2]) * (2 if complement in ends else 1)
-    return total
+    try:
+        caps = wiring_table.capacitors(elements)
+    except bench.BenchError as error:
+        raise ModelError(str(error)) from None
+    return sum(value * (2 if other == complement else 1) for (end, other), value in caps.items() if end == node)
 
 
 def fingers(elements, name):
