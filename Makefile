@@ -33,7 +33,7 @@ CML_EXTRACTED := $(CML_CELLS:%=build/extracted/%.spice)
 # the kit's flip-flop that the toggle bench runs beside hlo_tff, extracted from the kit's layout
 KIT_EXTRACTED := build/extracted/sg13g2_dfrbp_1.spice
 
-.PHONY: all views template schematic gds lef extract lib symmetry outer-rails boundary headroom model header-study between bench-char compare-char pixel pixel-kit pixel-kit-place pytest signoff test pending clean
+.PHONY: all views template schematic gds lef extract lib symmetry outer-rails boundary headroom model header-study sizing-variants between bench-char compare-char pixel pixel-kit pixel-kit-place pytest signoff test pending clean
 
 all: views signoff pending
 
@@ -158,6 +158,35 @@ build/extracted/pixel.spice: $$(PIXEL)
 	signoff extract signoff/pixel.toml pixel
 	test -s $@
 
+# The sizing variants in tests/cases/sizing, each a patch of one cell's sizes that is no fault.
+# Each is applied to a copy of the project and its build/ under build/sizing/, where the pixel is
+# placed, routed and extracted again with the changed cell, and the standby bench must run through
+# at every corner. The Liberty is kept (-o), as in the dh_pswitch polarity fault: the flow times
+# nothing through SLEEP, and characterising every cell again would take most of the step's time.
+SIZING := $(wildcard tests/cases/sizing/*.patch)
+SIZING_CORNERS := typ_1p20V_25C slow_1p08V_125C fast_1p32V_m40C
+
+sizing-variants: $$(PIXEL) $$(PIXEL_KIT) build/extracted/dh_pswitch.spice
+	test -n "$(SIZING)"
+	for patch in $(SIZING); do
+	  name=$$(basename $$patch .patch); copy=build/sizing/$$name
+	  rm -rf $$copy; mkdir -p $$copy
+	  tar -c --exclude=./build/sizing --exclude=./build/signoff --exclude=./build/char --exclude=./build/pixel/orfs \
+	    --exclude=./.git . | tar -x -C $$copy
+	  patch -s -p1 -d $$copy < $$patch
+	  $(MAKE) --no-print-directory -C $$copy $(LIBS:%=-o %) pixel build/extracted/dh_pswitch.spice \
+	    build/extracted/pixel.spice > $$copy.log 2>&1 || { tail -40 $$copy.log; exit 1; }
+	  pids=""
+	  for corner in $(SIZING_CORNERS); do
+	    (cd $$copy && $(PYTHON) -m tessel.standby --netlist build/extracted/pixel.spice --corner $$corner \
+	      --folder build/standby/$$corner > build/standby-$$corner.txt 2>&1) & pids="$$pids $$!"
+	  done
+	  status=0
+	  for pid in $$pids; do wait $$pid || status=1; done
+	  for corner in $(SIZING_CORNERS); do echo "$$name at $$corner:"; cat $$copy/build/standby-$$corner.txt; done
+	  test $$status -eq 0
+	done
+
 # the pixel: placed and routed by ORFS beside the kit's cells, from a clean flow folder
 KIT_SPICE := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 PIXEL_ORFS := build/pixel/orfs
@@ -233,6 +262,7 @@ test:
 	step outer-rails $(MAKE) --no-print-directory outer-rails
 	step between $(MAKE) --no-print-directory between
 	step pixel $(MAKE) --no-print-directory pixel pixel-kit
+	step sizing $(MAKE) --no-print-directory sizing-variants
 	step pytest $(MAKE) --no-print-directory pytest
 	if [ $$status -eq 0 ]; then step signoff-tessel signoff run signoff/tessel.toml; fi
 	if [ $$status -eq 0 ]; then step signoff-pixel signoff run signoff/pixel.toml; fi

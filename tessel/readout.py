@@ -49,8 +49,9 @@ STEP = 1000
 MAX_STEP = 10000000
 
 # ngspice stopped on a time step too small at SO of the power-gated pixel with bench.ROBUST alone,
-# at every corner, and with reltol=5e-4 at two of them. reltol=1e-4 ran through everywhere.
-OPTIONS = bench.ROBUST + " reltol=1e-4"
+# at every corner, and with reltol=5e-4 at two of them. The pixel's options (reltol=1e-4) with
+# the shunts ran through everywhere.
+OPTIONS = bench.PIXEL_OPTIONS + " " + bench.SHUNTS
 
 SAMPLE_LINE = re.compile(r"^sample (\d+) ([01xzXZ])$")
 RULE_WARNING = re.compile(r"SHIFT (rose|fell) while")

@@ -1,4 +1,6 @@
-"""Standby bench of the pixel: settled supply current with SLEEP high against pixel_kit, for four stored patterns."""
+"""Standby bench of the pixel: settled supply current with SLEEP high against pixel_kit, for four stored patterns.
+
+It also prints the current that the pixel's input pins draw from their drivers while it sleeps."""
 import math
 import subprocess
 import sys
@@ -34,8 +36,8 @@ MAX_STEP = 20e6
 # a current below this is no current (A)
 NO_CURRENT = 1e-15
 
-# KLU and Gear only: the read-out bench's shunt to ground would add about 12 pA a node
-OPTIONS = "klu method=gear"
+# the pixel's options without the read-out bench's shunts, which would add about 12 pA a node
+OPTIONS = bench.PIXEL_OPTIONS
 
 
 class StandbyError(bench.BenchError):
@@ -68,6 +70,31 @@ def tag(pattern):
     return "%02x" % pattern
 
 
+def levels_asleep():
+    """pin -> the level that each input of the gated pixel holds while it sleeps, the same for every pattern."""
+    levels = {pin: 0 for pin in INPUTS}
+    for pin, steps in changes(load_edges(0)).items():
+        levels[pin] = steps[-1][1]
+    levels["SLEEP"] = 1
+    return levels
+
+
+def describe_levels(levels):
+    """'SHIFT and SLEEP high, HIT, SCK low' from pin -> level."""
+    high = [pin for pin in sorted(levels) if levels[pin]]
+    low = [pin for pin in sorted(levels) if not levels[pin]]
+    return "%s high and %s low" % (", ".join(high) or "no input", ", ".join(low) or "no input")
+
+
+def input_sources(pattern, gated):
+    """pin -> the voltage source that drives it in a pattern's deck; SLEEP only in a gated pixel's."""
+    sources = {pin: "v" + pin.lower() for pin in INPUTS if pin != "SI"}
+    sources["SI"] = "vsi_" + tag(pattern)
+    if gated:
+        sources["SLEEP"] = "vsleep"
+    return sources
+
+
 def has_net(netlist, cell, net):
     """Whether any element of the cell's subcircuit joins the net."""
     return any(net in nodes for nodes, _ in bench.subcircuit_elements(netlist, cell).values())
@@ -77,7 +104,7 @@ def deck(cell, netlist, ports, corner, patterns, wave, gated, switched=True):
     """One instance for each of the patterns, each with its own supply and SI, sharing the other inputs.
 
     A gated pixel's supply is VDDG and its SLEEP rises once the pattern is in; pixel_kit's is VDD.
-    The switched net is probed where the netlist has one."""
+    The switched net is probed where the netlist has one, and a gated pixel's input sources too."""
     vdd = corner["vdd"]
     title = "* tessel standby bench: %s at %s" % (cell, corner["name"])
     lines = bench.preamble(title, corner, [netlist], options=OPTIONS, kit_cells=True)
@@ -102,13 +129,17 @@ def deck(cell, netlist, ports, corner, patterns, wave, gated, switched=True):
         probes += ["i(vsupply_%s)" % name, "v(so_%s)" % name]
         if gated and switched:
             probes.append("v(x%s.%s)" % (name, SWITCHED_NET))
+        if gated:
+            probes += ["i(%s)" % source for source in input_sources(pattern, gated).values()]
     analysis = "tran %gp %gp 0 %gp" % (SLEW, STOP, MAX_STEP)
     return "\n".join(lines + bench.control(analysis, probes, wave)), probes
 
 
-def read_run(waveform, patterns, vdd, switched):
+def read_run(waveform, patterns, vdd, switched, inputs=False):
     """Per pattern: the supply current (A) at the end and a quarter of the run earlier, the stored
-    bit 7 read on SO before SLEEP rises, and the switched net's volts at the end."""
+    bit 7 read on SO before SLEEP rises, and the switched net's volts at the end.
+
+    With inputs, also pin -> the current (A) that each input's driver gives the pixel at the end."""
     found = {}
     for pattern in patterns:
         name = tag(pattern)
@@ -118,6 +149,10 @@ def read_run(waveform, patterns, vdd, switched):
                           "so": 1 if so > bench.HIGH * vdd else 0 if so < bench.LOW * vdd else None}
         if switched:
             found[pattern]["vsw"] = bench.at(waveform, "v(x%s.%s)" % (name, SWITCHED_NET), STOP)
+        if inputs:
+            # a source's current flows from its node into it, so a driver that feeds the pin reads negative
+            found[pattern]["inputs"] = {pin: -bench.at(waveform, "i(%s)" % source, STOP)
+                                        for pin, source in input_sources(pattern, True).items()}
     return found
 
 
@@ -153,6 +188,25 @@ def least(values):
         raise StandbyError("no pattern ran")
     pattern = min(values, key=lambda p: (values[p], p))
     return pattern, values[pattern]
+
+
+def greatest(values):
+    """The pattern with the greatest value, and the value."""
+    if not values:
+        raise StandbyError("no pattern ran")
+    pattern = max(values, key=lambda p: (values[p], -p))
+    return pattern, values[pattern]
+
+
+def input_current(label, pattern, run):
+    """The sum of the currents (A) that the input drivers give the sleeping pixel; each must be finite."""
+    currents = run.get("inputs")
+    if not currents:
+        raise StandbyError("%s 0x%02X has no input currents" % (label, pattern))
+    bad = sorted(pin for pin, value in currents.items() if not math.isfinite(value))
+    if bad:
+        raise StandbyError("%s 0x%02X: no finite current at %s" % (label, pattern, " ".join(bad)))
+    return sum(currents.values())
 
 
 # the hand comparison
@@ -201,10 +255,71 @@ def hand_figures(values, vdd):
     return max(header, 0.0), cells
 
 
+# what holding an input high costs: a second simulation of the sleeping pixel, by operating point.
+# ngspice's first direct Newton solve of the sleeping pixel warned of a singular matrix at a
+# floating stack node before its gmin stepping found the point, so the point starts from gmin
+# stepping; the solution is the same (0.28858 nA from VDDG at typ either way, 2026-12-23).
+COST_OPTIONS = "noopiter"
+
+def cost_deck(netlist, ports, corner, high):
+    """An operating point of the gated pixel asleep: SLEEP and the inputs in high at VDD, the other
+    inputs low, VDDG on; SO is loaded as in the transient."""
+    vdd = corner["vdd"]
+    lines = bench.preamble("* tessel standby bench: %s asleep at %s, %s" % (CELL, corner["name"],
+                                                                          " ".join(sorted(high)) or "inputs low"),
+                           corner, [netlist], options=OPTIONS + " " + COST_OPTIONS, kit_cells=True)
+    lines += ["vvss VSS 0 0", "vvddg VDDG 0 %g" % vdd, "cso SO 0 %g" % bench.SO_LOAD_F]
+    pins = INPUTS + ("SLEEP",)
+    unknown = sorted(set(high) - set(pins))
+    if unknown:
+        raise StandbyError("%s has no input %s" % (CELL, " ".join(unknown)))
+    lines += ["v%s %s 0 %g" % (pin.lower(), pin, vdd if pin in high or pin == "SLEEP" else 0) for pin in pins]
+    nets = {port: port for port in ports}
+    lines.append(bench.instance("xdut", CELL, ports, nets))
+    probes = ["i(v%s)" % pin.lower() for pin in pins] + ["i(vvddg)"]
+    if has_net(netlist, CELL, SWITCHED_NET):
+        probes.append("v(xdut.%s)" % SWITCHED_NET)
+    return "\n".join(lines + bench.control("op", probes)), probes
+
+
+def cost_figures(values):
+    """pin -> the current (A) that its driver gives, and the VDDG current (A), from an operating point."""
+    found = {}
+    for probe, value in values.items():
+        if not math.isfinite(value):
+            raise StandbyError("the operating point gives %s = %g" % (probe, value))
+        if probe.startswith("i(v") and probe != "i(vvddg)":
+            found[probe[3:-1].upper()] = -value
+    return found, -values["i(vvddg)"]
+
+
+def input_costs(netlist, corner, folder):
+    """Lines of the cost table: inputs low, each input high alone and the bench's levels, by operating point."""
+    ports = bench.subcircuit_ports(netlist, CELL, PORTS)
+    asleep = levels_asleep()
+    bench_case = tuple(pin for pin in INPUTS if asleep[pin])
+    cases = list(dict.fromkeys([()] + [(pin,) for pin in INPUTS] + [bench_case]))
+    lines = ["%s asleep at %s by operating point; SLEEP high, the inputs named high, the others low"
+             % (CELL, corner["name"]),
+             "the standby bench's levels: %s" % describe_levels(asleep),
+             "%-14s %s %12s %12s" % ("high", " ".join("%10s" % pin for pin in INPUTS + ("SLEEP",)),
+                                     "inputs (pA)", "VDDG (nA)")]
+    for high in cases:
+        text, probes = cost_deck(netlist, ports, corner, high)
+        log, _ = bench.run_deck(text, folder, "input_cost_%s" % ("_".join(high).lower() or "none"))
+        pins, vddg = cost_figures(bench.read_values(log, probes))
+        lines.append("%-14s %s %12.3f %12.4f" % (" ".join(high) or "-", " ".join("%10.3f" % (pins[pin] * 1e12)
+                                                                               for pin in INPUTS + ("SLEEP",)),
+                                               sum(pins.values()) * 1e12, vddg * 1e9))
+    return lines
+
+
 def options(parser):
     parser.add_argument("--kit-netlist", default=str(KIT_NETLIST), help="pixel_kit, the kit-cell reference")
     parser.add_argument("--switch-netlist", default=str(SWITCH_NETLIST),
                         help="the extracted dh_pswitch, for the hand comparison")
+    parser.add_argument("--input-cost", action="store_true",
+                        help="instead of the bench, print what each input held high costs asleep, by operating point")
 
 
 def main(argv=None):
@@ -213,6 +328,11 @@ def main(argv=None):
         corner = bench.corner_of(args.corner, args.header, bench.BLOCK_LIMITS)
         vdd = corner["vdd"]
         folder = args.folder
+        if args.input_cost:
+            lines = input_costs(args.netlist, corner, folder)
+            (folder / "input_cost.txt").write_text("\n".join(lines) + "\n")
+            print("\n".join(lines))
+            return 0
 
         # one run a pattern: with four pixels in one deck ngspice stopped on a time step too small
         # at typ while the pattern was shifted in, and with one or two it ran through
@@ -231,7 +351,7 @@ def main(argv=None):
                 _, seconds = bench.run_deck(text, folder, name)
                 cpu[label] += seconds
                 runs[label].update(read_run(bench.read_probes(wave, probes, STOP), (pattern,), vdd,
-                                            gated and switched))
+                                            gated and switched, inputs=gated))
 
         # a pattern that did not load is counted, not fatal: a header on the wrong phase of SLEEP
         # leaves the pixel unpowered while it loads, and its ratio must still be judged
@@ -239,6 +359,8 @@ def main(argv=None):
         currents = {label: {p: settled_current(label, p, runs[label][p]) for p in PATTERNS} for label in runs}
         found = ratios(currents["pixel"], currents["kit"])
         worst, ratio = least(found)
+        inputs = {p: input_current("pixel", p, runs["pixel"][p]) for p in PATTERNS}
+        input_least, input_greatest = least(inputs), greatest(inputs)
 
         hand = {}
         switch_ports = bench.subcircuit_ports(args.switch_netlist, bench.SWITCH_CELL, bench.SWITCH_PORTS)
@@ -253,8 +375,8 @@ def main(argv=None):
         print("standby failed: %s" % error, file=sys.stderr)
         return 2
 
-    lines = ["%-4s %12s %12s %8s %10s %12s %12s %8s" % ("word", "pixel (nA)", "kit (nA)", "ratio", "vsw (mV)",
-                                                       "header (nA)", "cells (nA)", "over sum")]
+    lines = ["%-4s %12s %12s %8s %10s %12s %12s %8s %12s" % ("word", "pixel (nA)", "kit (nA)", "ratio", "vsw (mV)",
+                                                            "header (nA)", "cells (nA)", "over sum", "inputs (nA)")]
     for pattern in PATTERNS:
         if switched:
             header, cells, agreement = hand[pattern]
@@ -262,13 +384,19 @@ def main(argv=None):
                                                    agreement)
         else:
             more = "%10s %12s %12s %8s" % ("-", "-", "-", "-")
-        lines.append("0x%02X %12.4f %12.4f %8.2f %s" % (pattern, currents["pixel"][pattern] * 1e9,
-                                                       currents["kit"][pattern] * 1e9, found[pattern], more))
+        lines.append("0x%02X %12.4f %12.4f %8.2f %s %12.5f" % (pattern, currents["pixel"][pattern] * 1e9,
+                                                              currents["kit"][pattern] * 1e9, found[pattern], more,
+                                                              inputs[pattern] * 1e9))
     if not switched:
         lines.append("the pixel has no net %s apart from %s: its rows are fed around the header" % (SWITCHED_NET,
                                                                                                     ALWAYS_ON))
     lines.append("least ratio at 0x%02X; current read at %g ms, settled within %g%% over the last %g ms"
                  % (worst, STOP * 1e-9, SETTLED * 100, STOP * (1 - LAST_QUARTER) * 1e-9))
+    lines.append("asleep with %s; each input's driver gives (nA):" % describe_levels(levels_asleep()))
+    for pattern in PATTERNS:
+        pins = runs["pixel"][pattern]["inputs"]
+        lines.append("  0x%02X %s" % (pattern, " ".join("%s %.5f" % (pin, pins[pin] * 1e9) for pin in sorted(pins))))
+    lines.append("least input current at 0x%02X, greatest at 0x%02X" % (input_least[0], input_greatest[0]))
     lines += ["load error: %s" % error for error in errors]
     lines += ["%s: ngspice %.1f s CPU at %s" % (label, cpu[label], corner["name"]) for label in cpu]
     for pattern in PATTERNS:
@@ -280,6 +408,7 @@ def main(argv=None):
     if switched:
         agreements = [hand[p][2] for p in PATTERNS]
         lines += ["hand_ratio_min = %.4f" % min(agreements), "hand_ratio_max = %.4f" % max(agreements)]
+    lines += ["input_na_min = %.5g" % (input_least[1] * 1e9), "input_na_max = %.5g" % (input_greatest[1] * 1e9)]
     lines += ["load_errors = %d" % len(errors), "ratio = %.4f" % ratio]
     (folder / "standby.txt").write_text("\n".join(lines) + "\n")
     print("\n".join(lines))

@@ -1,6 +1,8 @@
 """Short tests of the standby bench of the power-gated pixel."""
+import os
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from tessel import bench, standby
@@ -107,7 +109,7 @@ def test_deck_of_the_gated_pixel_and_of_pixel_kit(tmp_path):
                                 tmp_path / "w.txt", gated=True)
     assert "vsleep SLEEP 0 pwl(" in text and "rshunt" not in text
     assert "x55 HIT SHUTTER si_55 SCK SHIFT SLEEP sleep_o_55 so_55 supply_55 VSS pixel" in text
-    assert probes == ["i(vsupply_55)", "v(so_55)", "v(x55.vdd_sw)"]
+    assert probes[:3] == ["i(vsupply_55)", "v(so_55)", "v(x55.vdd_sw)"]
     text, probes = standby.deck("pixel_kit", tmp_path / "k.spice", standby.KIT_PORTS, CORNER, (0x55,),
                                 tmp_path / "w.txt", gated=False)
     assert "vsleep" not in text
@@ -143,4 +145,106 @@ def test_has_net_tells_a_switched_pixel_from_one_fed_around_its_header(tmp_path)
 def test_deck_without_a_switched_net_has_no_probe_of_it(tmp_path):
     text, probes = standby.deck("pixel", tmp_path / "p.spice", standby.PORTS, CORNER, (0xFF,),
                                 tmp_path / "w.txt", gated=True, switched=False)
-    assert "vdd_sw" not in text and probes == ["i(vsupply_ff)", "v(so_ff)"]
+    assert "vdd_sw" not in text and probes[:2] == ["i(vsupply_ff)", "v(so_ff)"] and "i(vsleep)" in probes
+
+
+# a deck that stopped, and the input currents of the sleeping pixel
+
+STOPPED_LOG = """Circuit: * tessel standby bench
+doAnalyses: TRAN:  Timestep too small; time = 5.4816e-09, timestep = 2.5e-17: trouble with node "so_00"
+tran simulation(s) aborted
+"""
+
+
+def fake_ngspice(folder, log):
+    """An ngspice on PATH that prints the log and exits 0, as ngspice -b does after a stopped transient."""
+    folder.mkdir()
+    (folder / "log.txt").write_text(log)
+    script = folder / "ngspice"
+    script.write_text("#!/bin/sh\ncat %s\nexit 0\n" % (folder / "log.txt"))
+    script.chmod(0o755)
+    return folder
+
+
+def test_a_deck_that_stopped_fails_the_bench_with_its_message(tmp_path, monkeypatch, capsys):
+    bin_folder = fake_ngspice(tmp_path / "bin", STOPPED_LOG)
+    monkeypatch.setenv("PATH", "%s:%s" % (bin_folder, os.environ["PATH"]))
+    assert standby.main(["--netlist", str(CASES / "readout_stub_pixel.spice"),
+                         "--kit-netlist", str(CASES / "readout_stub_kit.spice"),
+                         "--folder", str(tmp_path / "run")]) == 2
+    printed = capsys.readouterr()
+    assert "Timestep too small" in printed.err and "so_00" in printed.err
+    assert " = " not in printed.out and not (tmp_path / "run" / "standby.txt").exists()
+
+
+def test_the_pixel_benches_share_one_set_of_transient_options():
+    from tessel import readout
+    assert standby.OPTIONS == bench.PIXEL_OPTIONS and "reltol=1e-4" in bench.PIXEL_OPTIONS
+    assert readout.OPTIONS.startswith(bench.PIXEL_OPTIONS) and "rshunt" in readout.OPTIONS
+    assert "rshunt" not in standby.OPTIONS
+
+
+def test_inputs_asleep_hold_the_levels_the_load_left():
+    levels = standby.levels_asleep()
+    assert levels == {"HIT": 0, "SHUTTER": 0, "SI": 0, "SCK": 0, "SHIFT": 1, "SLEEP": 1}
+    assert standby.describe_levels(levels) == "SHIFT, SLEEP high and HIT, SCK, SHUTTER, SI low"
+
+
+def test_the_gated_deck_probes_every_input_source_and_the_kit_deck_none(tmp_path):
+    _, probes = standby.deck("pixel", tmp_path / "p.spice", standby.PORTS, CORNER, (0xAA,),
+                             tmp_path / "w.txt", gated=True)
+    assert probes[3:] == ["i(vhit)", "i(vshutter)", "i(vsck)", "i(vshift)", "i(vsi_aa)", "i(vsleep)"]
+    _, probes = standby.deck("pixel_kit", tmp_path / "k.spice", standby.KIT_PORTS, CORNER, (0xAA,),
+                             tmp_path / "w.txt", gated=False)
+    assert not [probe for probe in probes if probe.startswith("i(v") and "supply" not in probe]
+
+
+def test_an_input_current_is_what_its_driver_gives():
+    time = np.array([0.0, standby.STOP * 1e-12])
+    waveform = {"time": time, "i(vsupply_00)": np.array([-1e-9, -1e-9]), "v(so_00)": np.array([0.0, 0.0])}
+    for source in standby.input_sources(0x00, True).values():
+        waveform["i(%s)" % source] = np.array([0.0, 0.0])
+    waveform["i(vshift)"] = np.array([0.0, -14e-12])
+    waveform["i(vsi_00)"] = np.array([0.0, 0.01e-12])
+    run = standby.read_run(waveform, (0x00,), 1.2, False, inputs=True)[0x00]
+    assert run["inputs"]["SHIFT"] == pytest.approx(14e-12) and run["inputs"]["SI"] == pytest.approx(-0.01e-12)
+    assert standby.input_current("pixel", 0x00, run) == pytest.approx(13.99e-12)
+
+
+def test_the_least_and_greatest_input_current_in_both_orders():
+    assert standby.least({0x00: 23e-12, 0x55: 24e-12}) == (0x00, 23e-12)
+    assert standby.greatest({0x00: 23e-12, 0x55: 24e-12}) == (0x55, 24e-12)
+    assert standby.least({0x00: 24e-12, 0x55: 23e-12}) == (0x55, 23e-12)
+    assert standby.greatest({0x00: 24e-12, 0x55: 23e-12}) == (0x00, 24e-12)
+    with pytest.raises(standby.StandbyError, match="no pattern"):
+        standby.greatest({})
+
+
+@pytest.mark.parametrize("inputs, message", [(None, "no input currents"), ({}, "no input currents"),
+                                             ({"SHIFT": float("nan"), "SI": 0.0}, "no finite current at SHIFT")])
+def test_missing_or_garbled_input_currents_fail(inputs, message):
+    run = {"end": 1e-9}
+    if inputs is not None:
+        run["inputs"] = inputs
+    with pytest.raises(standby.StandbyError, match=message):
+        standby.input_current("pixel", 0xFF, run)
+
+
+def test_the_cost_deck_holds_sleep_and_the_named_inputs_high(tmp_path):
+    netlist = CASES / "standby" / "pixel_header.spice"
+    text, probes = standby.cost_deck(netlist, standby.PORTS, CORNER, ("SCK",))
+    assert "vsck SCK 0 1.2" in text and "vsleep SLEEP 0 1.2" in text and "vshift SHIFT 0 0" in text
+    assert "noopiter" in text and "rshunt" not in text and "\nop\n" in text
+    assert probes[-2:] == ["i(vvddg)", "v(xdut.vdd_sw)"]
+    with pytest.raises(standby.StandbyError, match="no input CLK"):
+        standby.cost_deck(netlist, standby.PORTS, CORNER, ("CLK",))
+
+
+def test_cost_figures_take_the_drivers_sense_and_fail_on_a_garbled_value():
+    values = {"i(vhit)": -14.2e-12, "i(vsleep)": -9.3e-12, "i(vsck)": 0.01e-12, "i(vvddg)": -0.2886e-9,
+              "v(xdut.vdd_sw)": 0.0255}
+    pins, vddg = standby.cost_figures(values)
+    assert pins == {"HIT": pytest.approx(14.2e-12), "SLEEP": pytest.approx(9.3e-12), "SCK": pytest.approx(-0.01e-12)}
+    assert vddg == pytest.approx(0.2886e-9)
+    with pytest.raises(standby.StandbyError, match="i\\(vhit\\)"):
+        standby.cost_figures(dict(values, **{"i(vhit)": float("nan")}))
