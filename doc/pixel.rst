@@ -257,15 +257,18 @@ and 77 warnings (the bench's Icarus run on a copy of pixel.v with the fault's
 patch, 2026-12-23). ``readout.kit_count_errors`` counts pixel_kit's ngspice words
 that differ from the arithmetic.
 
-The decks use KLU, Gear integration, ``vntol=5e-5``, ``abstol=1e-11``,
-``rshunt=1e11`` and ``reltol=1e-4``. With the default options ngspice stopped
+The decks use the pixel's options, which tessel/bench.py holds once for both
+pixel benches as ``PIXEL_OPTIONS`` (KLU, Gear integration and ``reltol=1e-4``),
+and the read-out bench adds ``vntol=5e-5``, ``abstol=1e-11`` and
+``rshunt=1e11``. With the default options ngspice stopped
 with "timestep too small" at one corner or another in most trial runs. The
 power-gated pixel also needs the tighter ``reltol``. Without it ngspice
 stopped at SO at all three corners, both with the old 5 ns maximum step and
 with the new one, and with ``reltol=5e-4`` it stopped at two corners (the
-bench's deck with its options changed, 2026-12-23). The shunt adds about 12 pA to each node, which does not
+bench's deck with its options changed, 2026-12-23). The standby bench below
+shows why. The shunt adds about 12 pA to each node, which does not
 matter for logic levels and only speeds the fall of the sleeping rail, but a
-standby bench must not take these options over.
+standby bench must not take it over.
 
 A 1 ms sleep at the old maximum step of 5 ns would take 200000 steps, so the
 transient now runs with a 1 ns print step and a 10 us maximum step. ngspice
@@ -349,9 +352,11 @@ logic discharges it. In a first run with every input low it fell to 0.61 V at
 0.5 ms. At slow it settled by 100 us, and at fast only after about 1 ms. A
 current read a microsecond after SLEEP rises would still be the pixel's
 awake leakage. The maximum time step is 20 us, and ngspice still places a
-step at every edge of the load, so each run takes about 5 s of CPU.
+step at every edge of the load, so each run takes about 15 s of CPU (about
+1000 time points, three quarters of them in the first 120 ns).
 
-The decks use KLU and Gear integration and nothing else. The read-out
+The decks use the pixel's options (KLU, Gear integration and
+``reltol=1e-4``) and no shunt. The read-out
 bench's 100 Gohm shunt on every node would add about 12 pA for each node held
 at VDD, which summed over pixel_kit's nodes is a sizeable part of its 6 to
 7 nA at typ. Each pattern is a deck of its
@@ -359,9 +364,70 @@ own. With all four pixels in one deck ngspice stopped at typ with "timestep too
 small" on SO while the pattern was shifted in, at every tolerance and time step
 that we tried, and with one or two pixels it ran through.
 
+Convergence
+~~~~~~~~~~~
+
+The bench first ran with KLU and Gear alone, at ngspice's default ``reltol``
+of 1e-3. When dh_pswitch's sleep buffer NMOS was widened (the sizing variant
+below) and the pixel routed again, the bench stopped at fast at 5.48 ns with
+"Timestep too small ... trouble with node so_00". We dumped every node of that
+deck up to the stop. SHIFT rises at 5.0 ns, and shn and dr of all eight bits
+then turn together, drawing 0.58 mA through the header while VDD_SW sags to
+1.19 V. ngspice's step control had let steps grow to 108 and 149 ps across
+that transition. Every later step was then refused, down to 2.5e-17 s.
+With the truncation-error check switched off (``trtol=1e6``) the same deck ran
+through. With ``itl4=100`` Newton iterations, or ``vntol=1e-5``, it stopped at
+the same point. So it is the step control that fails, not the Newton solve.
+A smaller ``reltol`` (1e-4 or 3e-4), ``trtol=1``, ``chgtol=1e-16``,
+``gmin=1e-13`` or first-order Gear (``maxord=1``) all ran through, which shows
+how marginal the old deck was.
+
+To judge the options rather than one deck, we ran a trial of the bench's own
+decks, with the bench's ``deck()`` and its options replaced, on 2026-12-23.
+It covered both routings of the pixel (today's and the widened buffer's) and
+pixel_kit, at all three corners, for the four patterns. Each deck ran five
+times, with the SO load at 10 fF and 1, 2, 3 and 4% above, a change that no
+figure should feel.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Options
+     - Stopped (pixel, today's routing)
+     - Stopped (pixel, widened buffer)
+     - Stopped (pixel_kit)
+     - CPU of all 180 decks (s)
+   * - KLU, Gear
+     - 4 of 60 (typ, 5.83 ns)
+     - 9 of 60 (fast at 5.48 ns, typ at 35.9 ns)
+     - 0 of 60
+     - 1708
+   * - KLU, Gear, ``reltol=1e-4``
+     - 0 of 60
+     - 0 of 60
+     - 0 of 60
+     - 2664
+   * - KLU, Gear, ``trtol=1``
+     - 0 of 60
+     - 0 of 60
+     - 0 of 60
+     - 2517
+
+Every stop of the old options was at SO, after steps of 100 to 250 ps across
+an edge of SHIFT (5.0 ns) or of SCK (35.0 ns) that turns the whole chain. Where both old and new
+options ran through, the settled currents agreed within 6e-6, and the five
+SO loads moved them by less than 6e-6. We took ``reltol=1e-4`` because the
+read-out bench already needed it. It costs about three times the CPU of the old
+options (about 110 s a corner for both blocks). The trial cannot show that
+every routing will converge, and a stop still fails the bench with ngspice's
+message (tests/test_standby.py feeds the bench a log that says "Timestep too
+small").
+
 The table comes from the standby runs of ``signoff run signoff/pixel.toml`` on
 2026-12-23, which gave the same figures as ``python3 -m tessel.standby
---netlist build/extracted/pixel.spice --corner CORNER`` run alone. Currents are
+--netlist build/extracted/pixel.spice --corner CORNER`` run alone. The runs
+with the old options (KLU and Gear alone) and with ``reltol=1e-4`` gave the
+same table to the digits shown. Currents are
 in nA, and the switched net's voltage is the pixel's at 4 ms.
 
 .. list-table::
@@ -436,6 +502,122 @@ factor of 2.
      - 0.1607
      - 0.1683
      - 1.048
+
+Inputs in sleep
+~~~~~~~~~~~~~~~
+
+While the pixel sleeps in the bench, SLEEP and SHIFT are high, and HIT,
+SHUTTER, SI and SCK are low, as the load leaves them. An input held high
+still costs current, because every input but SLEEP drives a kit buffer in the
+sleeping domain (the flow's input buffers ``input1`` to ``input4`` for HIT,
+SHIFT, SHUTTER and SI, and the clock root ``clkbuf_0_SCK`` for SCK). Its gate
+leaks into VDD_SW and VSS. SLEEP drives dh_pswitch's buffer on VDDG. The
+standby ratio counts VDDG alone, so the bench prints the drivers' current
+beside it as ``standby.input_na_min`` and ``input_na_max`` (least and greatest
+over the patterns), and no row judges it.
+
+``python3 -m tessel.standby --input-cost`` finds, by operating point, what each
+input costs. Each point has SLEEP high, the named input high and every other
+input low. The table gives its runs on the extracted pixel on 2026-12-23. A low
+input takes back 0.01 pA (typ) to 0.04 pA (fast) from the pixel. The
+transient figure ``input_na`` of the standby runs above agrees with the
+operating point of the bench's levels within 0.01%.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - HIT, SHUTTER, SI or SHIFT high (pA each)
+     - SCK high (pA)
+     - SLEEP high (pA)
+     - Bench's levels, operating point (pA)
+     - Bench's levels, ``input_na`` (pA)
+     - Every input high (pA)
+     - Pixel asleep, VDDG (nA)
+   * - typ_1p20V_25C
+     - 14.21
+     - 17.44
+     - 9.29
+     - 23.46
+     - 23.45
+     - 83.6
+     - 0.2885
+   * - slow_1p08V_125C
+     - 2.89
+     - 3.53
+     - 1.84
+     - 4.71
+     - 4.70
+     - 16.9
+     - 2.589
+   * - fast_1p32V_m40C
+     - 62.48
+     - 77.47
+     - 40.36
+     - 102.68
+     - 102.68
+     - 367.7
+     - 0.1683
+
+The inputs cost most at fast, where the supply is highest, and least at
+slow. At the bench's levels the drivers add 8% to the
+pixel's VDDG current at typ, 0.2% at slow and 61% at fast. With every input
+high at fast they supply 2.2 times what VDDG does. Counted with VDDG, the
+standby ratio at typ would fall from 21.99 to 20.3 and at slow from 14.18 to
+14.15 (pixel_kit's input currents are not counted either). A parent that
+drives SHIFT low before SLEEP rises saves 14 pA at typ and 62 pA at fast.
+
+Sizing variant
+~~~~~~~~~~~~~~
+
+tests/cases/sizing/dh_pswitch_wide_buffer.patch widens dh_pswitch's sleep
+buffer NMOS from 0.42 to 0.84 um. It is a sizing change and no fault.
+``make sizing-variants`` applies each patch of tests/cases/sizing to a copy of
+the project under build/sizing, places, routes and extracts the pixel there
+again (the Liberty is kept, as in the polarity fault), and runs the standby
+bench at all three corners, which must run through. CI runs it. The table
+gives ``make sizing-variants`` on 2026-12-23, which took 3.5 min on eight
+cores and about 115 s of ngspice CPU a corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Pixel asleep (nA)
+     - Ratio (least, at 0x00)
+     - Pixel over hand sum
+     - ``input_na`` (pA)
+     - SLEEP's share (pA)
+     - Load errors
+   * - typ_1p20V_25C
+     - 0.2885
+     - 21.99
+     - 1.011
+     - 37.73
+     - 23.57
+     - 0
+   * - slow_1p08V_125C
+     - 2.589
+     - 14.18
+     - 1.0005
+     - 7.37
+     - 4.51
+     - 0
+   * - fast_1p32V_m40C
+     - 0.1683
+     - 73.39
+     - 1.048
+     - 170.62
+     - 108.30
+     - 0
+
+The sleeping current and the ratio are those of today's pixel, because the
+buffer NMOS is on while SLEEP is high and its width changes no off path. It
+changes only SLEEP's gate current, which rises from 9.3 to 23.6 pA at typ and
+from 40.4 to 108.3 pA at fast. The read-out bench also ran through on the
+re-routed pixel at all three corners with no error (``python3 -m
+tessel.readout`` on its extracted netlist, 2026-12-23, sleep_vsw_mv 20.2, 28.8
+and 22.0 mV at typ, slow and fast).
 
 Two planted faults must fail the row standby_ratio. Both were tried in a copy
 of the project on 2026-12-23, with the bench run at typ on the extracted

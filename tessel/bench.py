@@ -33,13 +33,10 @@ SOLVER = "klu method=gear"
 SHUNTS = "vntol=5e-5 abstol=1e-11 rshunt=1e11"
 ROBUST = SOLVER + " " + SHUNTS
 
-# The options of every transient of the power-gated pixel (the read-out and standby benches).
-# With the default reltol of 1e-3, ngspice's truncation-error control let single steps of 100 to
-# 150 ps cross the switch into shift mode, where SHIFT turns shn and dr of all eight bits at once,
-# and then refused every following step at SO down to the least step ("timestep too small"). With
-# the truncation check switched off (trtol=1e6) the same deck ran through, and more Newton
-# iterations (itl4=100) did not help, so it is the step control and not the solver. reltol=1e-4
-# keeps those steps short. The standby bench takes no shunt, which would add a current of its own.
+# The options of every transient of the power-gated pixel. With the default reltol of 1e-3 the
+# step control let single steps of 100 to 250 ps cross a transition of the whole chain (an edge
+# of SHIFT or SCK) and then refused every later step at SO, down to "timestep too small".
+# reltol=1e-4 keeps those steps short. The standby bench takes no shunt, which adds a current.
 PIXEL_OPTIONS = SOLVER + " reltol=1e-4"
 
 # the CML level standard and hlo_tff's ports

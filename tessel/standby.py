@@ -255,11 +255,13 @@ def hand_figures(values, vdd):
     return max(header, 0.0), cells
 
 
-# what holding an input high costs: a second simulation of the sleeping pixel, by operating point.
-# ngspice's first direct Newton solve of the sleeping pixel warned of a singular matrix at a
-# floating stack node before its gmin stepping found the point, so the point starts from gmin
-# stepping; the solution is the same (0.28858 nA from VDDG at typ either way, 2026-12-23).
+# what holding an input high costs, by operating point
+
+# ngspice's first direct Newton solve of the sleeping pixel warns of a singular matrix at a floating
+# stack node before gmin stepping finds the point, so the point starts with gmin stepping. Both
+# gave 0.28858 nA from VDDG at typ.
 COST_OPTIONS = "noopiter"
+
 
 def cost_deck(netlist, ports, corner, high):
     """An operating point of the gated pixel asleep: SLEEP and the inputs in high at VDD, the other
