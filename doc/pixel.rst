@@ -417,8 +417,9 @@ Every stop of the old options was at SO, after steps of 100 to 250 ps across
 an edge of SHIFT (5.0 ns) or of SCK (35.0 ns) that turns the whole chain. Where both old and new
 options ran through, the settled currents agreed within 6e-6, and the five
 SO loads moved them by less than 6e-6. We took ``reltol=1e-4`` because the
-read-out bench already needed it. It costs about three times the CPU of the old
-options (about 110 s a corner for both blocks). The trial cannot show that
+read-out bench already needed it. In the trial, with seven decks at a time, it
+took 1.6 times the CPU of the old options. Run alone, the bench now takes about
+110 s of CPU a corner for both blocks, against about 40 s before. The trial cannot show that
 every routing will converge, and a stop still fails the bench with ngspice's
 message (tests/test_standby.py feeds the bench a log that says "Timestep too
 small").
