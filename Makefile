@@ -163,11 +163,12 @@ build/extracted/pixel.spice: $$(PIXEL)
 # placed, routed and extracted again with the changed cell, and the standby bench must run through
 # at every corner. The Liberty is kept (-o), as in the dh_pswitch polarity fault: the flow times
 # nothing through SLEEP, and characterising every cell again would take most of the step's time.
+# The corners are those of the pixel's locked limits, read by tessel/bench.py.
 SIZING := $(wildcard tests/cases/sizing/*.patch)
-SIZING_CORNERS := typ_1p20V_25C slow_1p08V_125C fast_1p32V_m40C
 
 sizing-variants: $$(PIXEL) $$(PIXEL_KIT) build/extracted/dh_pswitch.spice
 	test -n "$(SIZING)"
+	corners=$$($(PYTHON) -m tessel.bench corners signoff/pixel.limits.toml)
 	for patch in $(SIZING); do
 	  name=$$(basename $$patch .patch); copy=build/sizing/$$name
 	  rm -rf $$copy; mkdir -p $$copy
@@ -177,13 +178,13 @@ sizing-variants: $$(PIXEL) $$(PIXEL_KIT) build/extracted/dh_pswitch.spice
 	  $(MAKE) --no-print-directory -C $$copy $(LIBS:%=-o %) pixel build/extracted/dh_pswitch.spice \
 	    build/extracted/pixel.spice > $$copy.log 2>&1 || { tail -40 $$copy.log; exit 1; }
 	  pids=""
-	  for corner in $(SIZING_CORNERS); do
+	  for corner in $$corners; do
 	    (cd $$copy && $(PYTHON) -m tessel.standby --netlist build/extracted/pixel.spice --corner $$corner \
 	      --folder build/standby/$$corner > build/standby-$$corner.txt 2>&1) & pids="$$pids $$!"
 	  done
 	  status=0
 	  for pid in $$pids; do wait $$pid || status=1; done
-	  for corner in $(SIZING_CORNERS); do echo "$$name at $$corner:"; cat $$copy/build/standby-$$corner.txt; done
+	  for corner in $$corners; do echo "$$name at $$corner:"; cat $$copy/build/standby-$$corner.txt; done
 	  test $$status -eq 0
 	done
 

@@ -576,7 +576,8 @@ buffer NMOS from 0.42 to 0.84 um. It is a sizing change and no fault.
 ``make sizing-variants`` applies each patch of tests/cases/sizing to a copy of
 the project under build/sizing, places, routes and extracts the pixel there
 again (the Liberty is kept, as in the polarity fault), and runs the standby
-bench at all three corners, which must run through. CI runs it. The table
+bench at every corner of signoff/pixel.limits.toml (read by ``python3 -m
+tessel.bench corners``; three today), which must run through. CI runs it. The table
 gives ``make sizing-variants`` on 2026-12-23, which took 3.5 min on eight
 cores and about 115 s of ngspice CPU a corner.
 

@@ -89,6 +89,18 @@ def read_toml(path):
         raise BenchError("%s is unreadable: %s" % (path, error)) from None
 
 
+def corner_names(limits_file):
+    """The names of the corners that a locked limits file gives, in its order; none, or a missing or
+    garbled file, fails."""
+    path = Path(limits_file)
+    if not path.is_file():
+        raise BenchError("%s is missing" % path)
+    names = [c.get("name") for c in read_toml(path).get("corner", [])]
+    if not names or not all(isinstance(n, str) and n for n in names):
+        raise BenchError("%s gives no named corners" % path)
+    return names
+
+
 def corner_of(name, header=None, limits_file=CELL_LIMITS):
     """The corner's process, VDD and temperature: signoff's environment first, else the locked limits."""
     path = Path(limits_file)
@@ -569,3 +581,14 @@ def arguments(bench, description, argv, netlist_help="netlist that holds the cel
     args.folder = Path(args.folder or ROOT / "build" / bench / args.corner)
     args.folder.mkdir(parents=True, exist_ok=True)
     return args
+
+
+if __name__ == "__main__":
+    # python3 -m tessel.bench corners LIMITS: the corner names, for the Makefile
+    import sys
+    if len(sys.argv) != 3 or sys.argv[1] != "corners":
+        sys.exit("usage: python3 -m tessel.bench corners LIMITS")
+    try:
+        print(" ".join(corner_names(sys.argv[2])))
+    except BenchError as error:
+        sys.exit("bench: %s" % error)

@@ -1,5 +1,7 @@
 """The benches' shared module: corners, netlists, deck lines, runs, probes, values and loads."""
 import math
+import subprocess
+import sys
 from pathlib import Path
 
 import pytest
@@ -37,6 +39,37 @@ def test_a_corner_is_read_from_the_locked_limits(monkeypatch):
 def test_a_missing_or_garbled_limits_file_fails(name, message):
     with pytest.raises(bench.BenchError, match=message):
         bench.corner_of("typ_1p20V_25C", limits_file=CASES / name)
+
+
+def test_corner_names_come_in_the_limits_order(tmp_path):
+    path = tmp_path / "limits.toml"
+    path.write_text('[[corner]]\nname = "slow_1p08V_125C"\n[[corner]]\nname = "typ_1p20V_25C"\n')
+    assert bench.corner_names(path) == ["slow_1p08V_125C", "typ_1p20V_25C"]
+    assert bench.corner_names(bench.BLOCK_LIMITS) == ["typ_1p20V_25C", "slow_1p08V_125C", "fast_1p32V_m40C"]
+
+
+@pytest.mark.parametrize("text, message", [
+    ("", "no named corners"),
+    ('[[corner]]\nprocess = "tt"\n', "no named corners"),
+    ('[[corner]]\nname = "typ_1p20V_25C"\n[[corner]]\nname = ""\n', "no named corners"),
+    ("[[corner]\nname = ", "unreadable"),
+])
+def test_corner_names_without_a_named_corner_or_garbled_fail(tmp_path, text, message):
+    path = tmp_path / "limits.toml"
+    path.write_text(text)
+    with pytest.raises(bench.BenchError, match=message):
+        bench.corner_names(path)
+
+
+def test_corner_names_of_a_missing_file_fail_and_the_command_exits_non_zero(tmp_path):
+    with pytest.raises(bench.BenchError, match="missing"):
+        bench.corner_names(tmp_path / "none.toml")
+    done = subprocess.run([sys.executable, "-m", "tessel.bench", "corners", str(tmp_path / "none.toml")],
+                          capture_output=True, text=True, cwd=bench.ROOT)
+    assert done.returncode != 0 and done.stdout == "" and "missing" in done.stderr
+    done = subprocess.run([sys.executable, "-m", "tessel.bench", "corners", str(bench.BLOCK_LIMITS)],
+                          capture_output=True, text=True, cwd=bench.ROOT)
+    assert done.returncode == 0 and done.stdout.split() == bench.corner_names(bench.BLOCK_LIMITS)
 
 
 def test_a_corner_the_limits_do_not_name_fails():
