@@ -89,25 +89,26 @@ def read_toml(path):
         raise BenchError("%s is unreadable: %s" % (path, error)) from None
 
 
-def corner_names(limits_file):
-    """The names of the corners that a locked limits file gives, in its order; none, or a missing or
-    garbled file, fails."""
+def limits_corners(limits_file):
+    """The [[corner]] tables of a locked limits file, in its order; none, a corner without a name,
+    or a missing or garbled file fails."""
     path = Path(limits_file)
     if not path.is_file():
         raise BenchError("%s is missing" % path)
-    names = [c.get("name") for c in read_toml(path).get("corner", [])]
-    if not names or not all(isinstance(n, str) and n for n in names):
+    corners = read_toml(path).get("corner", [])
+    if not corners or not all(isinstance(c.get("name"), str) and c["name"] for c in corners):
         raise BenchError("%s gives no named corners" % path)
-    return names
+    return corners
+
+
+def corner_names(limits_file):
+    """The names of the corners that a locked limits file gives, in its order."""
+    return [c["name"] for c in limits_corners(limits_file)]
 
 
 def corner_of(name, header=None, limits_file=CELL_LIMITS):
     """The corner's process, VDD and temperature: signoff's environment first, else the locked limits."""
-    path = Path(limits_file)
-    if not path.is_file():
-        raise BenchError("%s is missing" % path)
-    limits = read_toml(path)
-    found = [c for c in limits.get("corner", []) if c["name"] == name]
+    found = [c for c in limits_corners(limits_file) if c["name"] == name]
     if not found:
         raise BenchError("%s names no corner %s" % (limits_file, name))
     corner = dict(found[0])
