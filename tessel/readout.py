@@ -168,13 +168,16 @@ def sequence(pattern, start=0, loaded=False, following=None):
     return builder.sequence
 
 
-def sleep_sequence(start=0):
+def sleep_sequence(start=0, blocked=False, label="sleep"):
     """Count to a non-zero value, sleep with every other input low, wake, and count from zeros.
 
-    The run starts in count mode. The counter comes back from the wake at random, so the
-    read-out after it only fills the chain with zeros, and its word is reported, not judged.
-    SHIFT may fall after that read-out, and the count that follows is read as usual."""
-    builder = _Builder("sleep", start)
+    The run starts in count mode. The counter and the hit latch come back from the wake at
+    random, so the read-out after it only fills the chain with zeros, and its word is reported,
+    not judged. SHIFT may fall after that read-out, and the count that follows is read as usual.
+    With blocked, a hit arrives while SHUTTER is still low before that count. Without it, no hit
+    arrives between the wake and the count, which then starts from the hit latch as the wake
+    left it."""
+    builder = _Builder(label, start)
     builder.count(SLEEP_HITS, shift=False)
     asleep = builder.time
     builder.set("SLEEP", 1, asleep)
@@ -184,7 +187,7 @@ def sleep_sequence(start=0):
     builder.time = asleep + SLEEP_TIME + WAKE_WAIT
     builder.set("SHIFT", 1, builder.time)
     builder.shift(0, "wake", None)
-    builder.count(WAKE_HITS, blocked=True)
+    builder.count(WAKE_HITS, blocked=blocked)
     builder.shift(0, "final", WAKE_WORD)
     builder.set("SHIFT", 0, builder.time + HALF)
     builder.sequence.end = builder.time + PERIOD
@@ -192,7 +195,10 @@ def sleep_sequence(start=0):
 
 
 def sequences(patterns=PATTERNS, sleep=True):
-    """The patterns' runs one after another, each loading the next in its last read-out, then the sleep."""
+    """The patterns' runs one after another, each loading the next in its last read-out, then two sleeps.
+
+    The first wake is followed by a count with no hit while SHUTTER is low, the second by a
+    count after a blocked hit."""
     made, start = [], 0
     for n, pattern in enumerate(patterns):
         following = patterns[n + 1] if n + 1 < len(patterns) else None
@@ -200,6 +206,7 @@ def sequences(patterns=PATTERNS, sleep=True):
         start = made[-1].end
     if sleep:
         made.append(sleep_sequence(start))
+        made.append(sleep_sequence(made[-1].end, blocked=True, label="sleep-blocked"))
     return made
 
 
@@ -230,12 +237,12 @@ def all_reads(runs):
     return [read for run in runs for read in run.reads]
 
 
-def sleep_of(runs):
-    """The start and end (ps) of the one sleep in the runs."""
+def sleeps_of(runs):
+    """The start and end (ps) of every sleep in the runs."""
     found = [run.sleep for run in runs if run.sleep]
-    if len(found) != 1:
-        raise ReadoutError("the sequence holds %d sleeps, not one" % len(found))
-    return found[0]
+    if not found:
+        raise ReadoutError("the sequence holds no sleep")
+    return found
 
 
 # Icarus
@@ -354,8 +361,15 @@ def sample(waveform, times, vdd):
 
 
 def sleep_vsw(waveform, runs):
-    """The switched rail's volts at the end of the sleep, where SLEEP starts to fall."""
-    return bench.at(waveform, SWITCHED_PROBE, sleep_of(runs)[1])
+    """The switched rail's volts at the end of each sleep, where SLEEP starts to fall."""
+    return [bench.at(waveform, SWITCHED_PROBE, awake) for _, awake in sleeps_of(runs)]
+
+
+def highest_vsw(volts):
+    """The highest of the switched rail's readings, one a sleep."""
+    if not volts:
+        raise ReadoutError("no reading of the switched rail")
+    return max(volts)
 
 
 def sleep_error(volts):
@@ -425,14 +439,16 @@ def pixel_bench(runs, netlist, cell, corner, folder):
     waveform, cpu = run_ngspice(runs, netlist, cell, corner, folder, "readout_pixel")
     words = spice_words(runs, waveform, corner)
     volts = sleep_vsw(waveform, runs)
+    rail_errors = sum(sleep_error(v) for v in volts)
 
-    errors = len(warnings) + word_errors(reads, icarus_words) + word_errors(reads, words) + sleep_error(volts)
+    errors = len(warnings) + word_errors(reads, icarus_words) + word_errors(reads, words) + rail_errors
     lines = report_lines(cell, reads, icarus_words, words)
-    lines.append("%-9s sleep vdd_sw %.1f mV at the end of the %g us sleep, limit %d mV %s"
-                 % (cell, volts * 1000, SLEEP_TIME / 1e6, SLEEP_VSW_LIMIT_MV, "ERROR" if sleep_error(volts) else "ok"))
+    for n, v in enumerate(volts):
+        lines.append("%-9s sleep %d vdd_sw %.1f mV at the end of the %g us sleep, limit %d mV %s"
+                     % (cell, n + 1, v * 1000, SLEEP_TIME / 1e6, SLEEP_VSW_LIMIT_MV, "ERROR" if sleep_error(v) else "ok"))
     lines.append(cpu_line(cell, cpu, runs, corner))
     lines += ["model warning: %s" % warning for warning in warnings]
-    return lines + ["sleep_vsw_mv = %.1f" % (volts * 1000), "count_errors = %d" % errors]
+    return lines + ["sleep_vsw_mv = %.1f" % (highest_vsw(volts) * 1000), "count_errors = %d" % errors]
 
 
 def kit_bench(runs, netlist, cell, corner, folder):

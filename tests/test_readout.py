@@ -139,10 +139,12 @@ def test_sequence_keeps_the_shift_rule_and_icarus_agrees_with_the_arithmetic(tmp
     samples, warnings = readout.run_icarus(runs, tmp_path)
     words = readout.words_of(reads, samples)
     assert warnings == []
-    assert [read.name for read in reads[-2:]] == ["wake", "final"]
-    assert words[-2] == "xxxxxxxx"
-    assert words[:-2] + words[-1:] == [readout.bits(read.expected) for read in reads[:-2] + reads[-1:]]
-    assert words[-1] == "11111010"
+    assert [(read.run, read.name) for read in reads[-4:]] == [("sleep", "wake"), ("sleep", "final"),
+                                                              ("sleep-blocked", "wake"), ("sleep-blocked", "final")]
+    judged = [n for n, read in enumerate(reads) if read.expected is not None]
+    assert [words[n] for n in judged] == [readout.bits(reads[n].expected) for n in judged]
+    assert words[-4] == words[-2] == "xxxxxxxx"
+    assert words[-3] == words[-1] == "11111010"
 
 
 def test_arithmetic_of_the_down_counter():
@@ -155,7 +157,7 @@ def test_shift_falls_only_after_zeros_fill_bits_0_to_6():
     changes = readout.changes(readout.sequences())
     rises = [time for time, level in changes["SCK"] if level == 1]
     falls = [time for time, level in changes["SHIFT"] if level == 0]
-    assert len(falls) == 11
+    assert len(falls) == 13
     for fall in falls:
         before = [time for time in rises if time < fall][-7:]
         assert all(readout.level_at(changes["SHIFT"], time) == 1 for time in before)
@@ -165,35 +167,54 @@ def test_shift_falls_only_after_zeros_fill_bits_0_to_6():
 
 # sleep and wake
 
-def test_the_sleep_lasts_1_ms_with_every_other_input_low():
+def test_each_sleep_lasts_1_ms_with_every_other_input_low():
     runs = readout.sequences()
     changes = readout.changes(runs)
-    asleep, awake = readout.sleep_of(runs)
+    sleeps = readout.sleeps_of(runs)
     assert readout.SLEEP_TIME == 1000000000
-    assert changes["SLEEP"] == [(asleep, 1), (awake, 0)]
-    assert awake - asleep == readout.SLEEP_TIME
-    for signal in readout.bench.PIXEL_INPUTS:
-        assert readout.level_at(changes[signal], asleep) == 0
-        assert not [time for time, _ in changes[signal] if asleep <= time < awake + readout.WAKE_WAIT]
+    assert changes["SLEEP"] == [(time, level) for asleep, awake in sleeps for time, level in ((asleep, 1), (awake, 0))]
+    assert len(sleeps) == 2
+    for asleep, awake in sleeps:
+        assert awake - asleep == readout.SLEEP_TIME
+        for signal in readout.bench.PIXEL_INPUTS:
+            assert readout.level_at(changes[signal], asleep) == 0
+            assert not [time for time, _ in changes[signal] if asleep <= time < awake + readout.WAKE_WAIT]
 
 
-def test_the_sleep_follows_a_non_zero_count_and_the_wake_waits_for_the_rail():
+def test_each_sleep_follows_a_non_zero_count_and_the_wake_waits_for_the_rail():
     runs = readout.sequences()
     changes = readout.changes(runs)
-    asleep, awake = readout.sleep_of(runs)
-    hits_before = [time for time, level in changes["HIT"] if level == 1 and runs[-1].start <= time < asleep]
-    assert len(hits_before) == readout.SLEEP_HITS > 0
-    assert all(readout.level_at(changes["SHUTTER"], time) == 1 for time in hits_before)
-    assert all(readout.level_at(changes["SHIFT"], time) == 0 for time in hits_before)
-    assert [time for time, level in changes["SHIFT"] if time > awake][0] == awake + readout.WAKE_WAIT == awake + 100000
+    for run, (asleep, awake) in zip(runs[-2:], readout.sleeps_of(runs)):
+        hits_before = [time for time, level in changes["HIT"] if level == 1 and run.start <= time < asleep]
+        assert len(hits_before) == readout.SLEEP_HITS > 0
+        assert all(readout.level_at(changes["SHUTTER"], time) == 1 for time in hits_before)
+        assert all(readout.level_at(changes["SHIFT"], time) == 0 for time in hits_before)
+        assert [time for time, level in changes["SHIFT"] if time > awake][0] == awake + readout.WAKE_WAIT == awake + 100000
 
 
-def test_the_wake_read_out_is_not_judged_and_the_last_word_is():
+def hits_between_wake_and_shutter(changes, awake):
+    opened = [time for time, level in changes["SHUTTER"] if level == 1 and time > awake][0]
+    return [time for time, level in changes["HIT"] if level == 1 and awake < time < opened]
+
+
+def test_the_first_wake_counts_with_no_hit_before_the_shutter_opens_and_the_second_after_a_blocked_hit():
+    runs = readout.sequences()
+    changes = readout.changes(runs)
+    (_, first_awake), (_, second_awake) = readout.sleeps_of(runs)
+    assert hits_between_wake_and_shutter(changes, first_awake) == []
+    blocked = hits_between_wake_and_shutter(changes, second_awake)
+    assert len(blocked) == 1
+    assert readout.level_at(changes["SHUTTER"], blocked[0]) == 0
+    assert readout.level_at(changes["SHIFT"], blocked[0]) == 0
+
+
+def test_the_wake_read_outs_are_not_judged_and_the_last_words_are():
     reads = readout.all_reads(readout.sequences())
-    assert len(reads) == 14
-    assert (reads[-2].run, reads[-2].name, reads[-2].expected) == ("sleep", "wake", None)
-    assert (reads[-1].name, reads[-1].expected) == ("final", 0xFA)
-    assert [read.expected for read in reads[:-2]].count(None) == 0
+    assert len(reads) == 16
+    for wake, final in (reads[-4:-2], reads[-2:]):
+        assert (wake.name, wake.expected) == ("wake", None)
+        assert (final.name, final.expected) == ("final", 0xFA)
+    assert [read.expected for read in reads[:-4]].count(None) == 0
 
 
 def test_a_wrong_wake_word_is_reported_and_not_counted():
@@ -211,9 +232,16 @@ def test_a_wrong_last_word_is_counted():
     assert readout.report_lines("pixel", reads, None, ["10110010", "11111011"])[1].endswith("ERROR")
 
 
-def test_a_sequence_without_its_sleep_fails():
-    with pytest.raises(readout.ReadoutError, match="0 sleeps"):
-        readout.sleep_of(readout.sequences(sleep=False))
+def test_a_model_word_one_count_ahead_after_the_wake_is_counted():
+    reads = readout.all_reads(readout.sequences())[-4:-2]
+    assert readout.word_errors(reads, ["xxxxxxxx", "11111001"]) == 1
+    lines = readout.report_lines("pixel", reads, ["xxxxxxxx", "11111001"], ["00000000", "11111010"])
+    assert lines[1].endswith("ERROR")
+
+
+def test_a_sequence_without_its_sleeps_fails():
+    with pytest.raises(readout.ReadoutError, match="no sleep"):
+        readout.sleeps_of(readout.sequences(sleep=False))
 
 
 @pytest.mark.parametrize("millivolts, errors", [(99.9, 0), (100.0, 1), (100.1, 1)])
@@ -221,12 +249,24 @@ def test_the_switched_rail_must_fall_below_100_mv(millivolts, errors):
     assert readout.sleep_error(millivolts / 1000) == errors
 
 
-def test_the_switched_rail_is_read_where_sleep_starts_to_fall():
+def test_the_switched_rail_is_read_where_each_sleep_starts_to_fall():
     runs = readout.sequences()
-    asleep, awake = readout.sleep_of(runs)
-    waveform = {"time": np.array([0, asleep, awake, awake + readout.WAKE_WAIT]) * 1e-12,
-                readout.SWITCHED_PROBE: np.array([VDD, VDD, 0.05, VDD])}
-    assert readout.sleep_vsw(waveform, runs) == pytest.approx(0.05)
+    (first_asleep, first_awake), (second_asleep, second_awake) = readout.sleeps_of(runs)
+    times = [0, first_asleep, first_awake, first_awake + readout.WAKE_WAIT,
+             second_asleep, second_awake, second_awake + readout.WAKE_WAIT]
+    waveform = {"time": np.array(times) * 1e-12,
+                readout.SWITCHED_PROBE: np.array([VDD, VDD, 0.05, VDD, VDD, 0.07, VDD])}
+    assert readout.sleep_vsw(waveform, runs) == pytest.approx([0.05, 0.07])
+
+
+@pytest.mark.parametrize("volts", [[0.05, 0.07], [0.07, 0.05]])
+def test_the_highest_switched_rail_is_reported_in_either_order(volts):
+    assert readout.highest_vsw(volts) == 0.07
+
+
+def test_no_reading_of_the_switched_rail_fails():
+    with pytest.raises(readout.ReadoutError, match="no reading"):
+        readout.highest_vsw([])
 
 
 def test_the_pixel_deck_drives_sleep_and_the_kit_deck_does_not(tmp_path):
@@ -238,7 +278,7 @@ def test_the_pixel_deck_drives_sleep_and_the_kit_deck_does_not(tmp_path):
     assert "xdut HIT SHUTTER SI SCK SHIFT SLEEP SLEEP_O SO VDD VSS pixel" in pixel
     assert "vsleep" not in kit and readout.SWITCHED_PROBE not in kit
     assert "xdut HIT SHUTTER SI SCK SHIFT SO VDD VSS pixel_kit" in kit
-    assert "tran 1000p 1002035000p 0 10000000p" in pixel
+    assert "tran 1000p 2002445000p 0 10000000p" in pixel
 
 
 def test_an_input_that_never_moves_is_held_by_a_dc_source(tmp_path):
@@ -270,9 +310,9 @@ def test_stand_in_pixel_reads_wrong_words_through_ngspice(tmp_path, capsys):
                                "--folder", str(tmp_path)], capsys)
     assert code == 0, lines
     assert "sleep_vsw_mv = 20.0" in lines
-    assert "count_errors = 12" in lines
+    assert "count_errors = 13" in lines
     assert not [line for line in lines if "kit_count_errors" in line]
-    assert (tmp_path / "readout.txt").read_text().count("ERROR") == 12
+    assert (tmp_path / "readout.txt").read_text().count("ERROR") == 13
     assert "not judged" in [line for line in lines if " wake " in line][0]
 
 
@@ -281,7 +321,8 @@ def test_a_switched_rail_just_past_100_mv_is_an_error(tmp_path, capsys):
     code, lines, _ = run_main(["--netlist", str(rail_stub(tmp_path, 100.5)), "--folder", str(tmp_path)], capsys)
     assert code == 0, lines
     assert "sleep_vsw_mv = 100.5" in lines
-    assert "count_errors = 13" in lines
+    assert "count_errors = 15" in lines
+    assert (tmp_path / "readout.txt").read_text().count("ERROR") == 15
 
 
 @pytest.mark.slow
@@ -289,7 +330,7 @@ def test_a_switched_rail_just_under_100_mv_is_not(tmp_path, capsys):
     code, lines, _ = run_main(["--netlist", str(rail_stub(tmp_path, 99.5)), "--folder", str(tmp_path)], capsys)
     assert code == 0, lines
     assert "sleep_vsw_mv = 99.5" in lines
-    assert "count_errors = 12" in lines
+    assert "count_errors = 13" in lines
 
 
 @pytest.mark.slow
@@ -306,9 +347,9 @@ def test_kit_only_reads_pixel_kit_alone(tmp_path, capsys):
     code, lines, _ = run_main(["--kit-only", "--netlist", str(CASES / "readout_stub_kit.spice"),
                                "--folder", str(tmp_path)], capsys)
     assert code == 0, lines
-    assert lines[-1] == "kit_count_errors = 12"
+    assert lines[-1] == "kit_count_errors = 13"
     assert not [line for line in lines if line.startswith(("count_errors", "sleep_vsw_mv"))]
-    assert (tmp_path / "readout_kit.txt").read_text().count("ERROR") == 12
+    assert (tmp_path / "readout_kit.txt").read_text().count("ERROR") == 13
     assert not (tmp_path / "readout_tb.v").exists()
     assert "vsleep" not in (tmp_path / "readout_kit.sp").read_text()
 
@@ -318,7 +359,7 @@ def test_the_pixel_and_pixel_kit_in_one_run(tmp_path, capsys):
     code, lines, _ = run_main(["--netlist", str(rail_stub(tmp_path, 99.5)), "--kit-netlist",
                                str(CASES / "readout_stub_kit.spice"), "--folder", str(tmp_path)], capsys)
     assert code == 0, lines
-    assert "count_errors = 12" in lines and lines[-1] == "kit_count_errors = 12"
+    assert "count_errors = 13" in lines and lines[-1] == "kit_count_errors = 13"
 
 
 @pytest.mark.slow
