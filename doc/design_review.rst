@@ -255,3 +255,21 @@ procedure and each run named here.
        s_n, against 12.96 and 14.85 fF, in 799 um2 against 1575 um2. The
        compact block at the old sizes toggled 1.36 times faster than the old
        block. tests/test_wiring.py holds both couplings below 5 fF.
+
+Later findings
+--------------
+
+Faults found in the built library after the reviews, one row each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 48 48
+
+   * - #
+     - Failing case
+     - Fix and test
+   * - 1
+     - After a wake, Icarus counted one extra hit: the hit latch stayed
+       unknown, and dh_cntbit.v counted a clock rising to unknown.
+     - pixel.v clears the latch 10 ns after a wake. The read-out bench's
+       first wake has no blocked hit.

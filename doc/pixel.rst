@@ -64,7 +64,15 @@ dh_cntbit has no reset, and after a wake its bits come up at random. Every
 wake must therefore be followed by a complete zero-filling read-out before the
 pixel counts again (design review, second review, case 3). The pixel's Verilog
 makes every bit unknown while SLEEP is high, so a simulation that counts from
-the state left by a sleep reads unknown words.
+the state left by a sleep reads unknown words. The hit latch comes up at
+random too, but it needs no read-out. A P that comes up high feeds CLR through
+the delay gate and clears itself, within about 3.5 ns of the wake at the slow
+corner: the rail wakes in 1.4 ns (doc/pswitch.rst), and the delay gate and
+dh_hitlatch's CLR to P take about 2 ns more in the slow Liberty files. pixel.v therefore
+keeps the hit latch unknown for 10 ns after SLEEP falls, or after a power-up,
+and then clears it. The cell models never turn an edge from or to an unknown
+level into a known count. dh_cntbit.v and dh_hitlatch.v leave their state
+unknown after such an edge unless either outcome gives the same value.
 
 Flow
 ----
@@ -191,8 +199,8 @@ For each stored pattern 0x00, 0x55, 0xAA and 0xFF the sequence shifts the
 pattern in, reads it back, counts three hits, reads out with zeros filling the
 chain, counts five hits and reads out again. Every step is 10 ns, SCK and HIT
 have 100 ps edges, and SO is sampled 1 ns before each SCK rise and read against
-20% and 80% of VDD. One hit arrives while SHUTTER is low before each count and
-must not count.
+20% and 80% of VDD. One hit arrives while SHUTTER is low before the first count
+of each pattern and must not count.
 
 The SHIFT rule decides what a count can start from. After a pattern is shifted
 in, CNT of bits 1 to 7 is Q of the bit below, so SHIFT may fall only when bits
@@ -224,25 +232,28 @@ from there would have taken 129 more hits and about twice the time.
      - 0x7D
      - 0xFB
 
-After the four patterns the pixel sleeps and wakes. It counts three hits from
-0x00, so that it holds 0xFD, and then SLEEP rises with every other input low.
-SLEEP stays high for 1 ms, which lets the switched rail fall below the bar
-given below at every corner, and falls. After 100 ns for the rail to come up,
-a complete read-out with SI low fills the chain with zeros. SHIFT then
-falls, six hits are counted (after a blocked hit, as before) and the last
-read-out must give 0xFA. pixel_kit has no SLEEP and simply idles through the
-sleep. Its word after the wake is not judged either.
+After the four patterns the pixel sleeps and wakes twice. Before each sleep
+it counts three hits from 0x00, so that it holds 0xFD, and then SLEEP rises
+with every other input low. SLEEP stays high for 1 ms, which lets the switched
+rail fall below the bar given below at every corner, and falls. After 100 ns
+for the rail to come up, a complete read-out with SI low fills the chain with
+zeros. SHIFT then falls, six hits are counted and the last read-out must give
+0xFA. After the first wake no hit arrives between the wake and the count, so
+the count starts from the hit latch as the wake left it. After the second a
+blocked hit comes first, as in the patterns. pixel_kit has no SLEEP and simply
+idles through both sleeps. Its words after the wakes are not judged either.
 
 dh_cntbit has no reset, so after a wake the bits hold whatever the rising rail
 left in them (case 3 of the second review in doc/design_review.rst). pixel.v
 makes every bit and the hit latch unknown while SLEEP is not low, and Icarus
-reads the first word after the wake as xxxxxxxx. That word is printed as "not
+reads the first word after each wake as xxxxxxxx. That word is printed as "not
 judged" and counts in neither Icarus nor ngspice. Only the zero-filling
 read-out makes the counter known again, which is the rule for every wake.
 
-The bench also prints ``readout.sleep_vsw_mv``, the switched net
-v(xdut.vdd_sw) at the moment SLEEP starts to fall. It adds one to
-``count_errors`` unless the net is below 100 mV. This is our own bar, chosen
+The bench also prints ``readout.sleep_vsw_mv``, the higher of the two
+readings of the switched net v(xdut.vdd_sw) at the moment SLEEP starts to
+fall. Each sleep adds one to ``count_errors`` unless the net is below 100 mV
+there. This is our own bar, chosen
 so that no bit of the counter can hold there. A netlist without the vdd_sw net
 fails the bench.
 
@@ -252,9 +263,11 @@ same edges. ``readout.count_errors`` counts the words in which ngspice differs
 from the arithmetic, the words in which Icarus differs, every warning of the
 SHIFT rule that the dh_cntbit model prints, and the switched net's check.
 Icarus is judged as well because the planted fault changes pixel.v itself.
-With the count clock taken from Q_N the Icarus run alone gives 9 wrong words
-and 77 warnings (the bench's Icarus run on a copy of pixel.v with the fault's
-patch, 2026-12-23). ``readout.kit_count_errors`` counts pixel_kit's ngspice words
+With the count clock taken from Q_N the Icarus run alone gives 10 wrong words
+and 91 warnings (the bench's Icarus run on a copy of pixel.v with the fault's
+patch, 2026-12-24). The Icarus run of the models before the wake mend, which
+tests/test_readout.py plants from tests/faults/pixel_model_wake_count.patch,
+reads 0xF9 after the first wake and so gives one wrong word. ``readout.kit_count_errors`` counts pixel_kit's ngspice words
 that differ from the arithmetic.
 
 The decks use the pixel's options, which tessel/bench.py holds once for both
@@ -277,18 +290,19 @@ in the active parts of the sequence its steps are far below 5 ns anyway. We
 ran the bench's deck without the sleep at each corner with both maximum steps
 (2026-12-23). The words were the same, the sampled SO levels agreed within 1e-7 mV, and the
 least margin to the thresholds was 239.8 mV at typ, 215.8 mV at slow and
-263.9 mV at fast in both runs. The whole sleep takes about 140 time points.
+263.9 mV at fast in both runs. Each sleep takes about 140 time points.
 
-The table gives the runs of ``python3 -m tessel.readout --netlist
-build/extracted/pixel.spice --corner typ_1p20V_25C --folder
-build/readout-sleep/typ`` (and the same for slow and fast) and of ``python3 -m
-tessel.readout --kit-only --netlist build/pixel_kit/pixel_kit.spice --corner
-typ_1p20V_25C --folder build/readout-sleep/kit-typ`` on 2026-12-23, three
-corners in parallel. The CPU time is that of ngspice for the whole sequence of
-1002 us, and the last column gives the sequence without the sleep at a 5 ns
-maximum step with the same options. The switched net read 402 mV at typ and
-517 mV at fast 100 us into the sleep, and 20 mV and 25 mV after 500 us. At
-slow it had settled by 100 us.
+The table gives the run of ``signoff sim signoff/pixel.toml readout -j 3`` on
+2026-12-24, three corners in parallel, each with pixel_kit after the pixel in
+the same process. The CPU time is that of ngspice for the whole sequence of
+2002 us. On the same day the pixel's deck at typ took 366 s of CPU, and the
+deck of the earlier sequence with one sleep 342 s, run side by side on an
+otherwise idle machine, so the second sleep costs about 7%. In the runs of
+2026-12-23 the switched net read 402 mV at typ and 517 mV at fast 100 us into
+the sleep, and 20 mV and 25 mV after 500 us. At slow it had settled by 100 us.
+The same signoff command on the models before the wake mend gave
+``count_errors = 1`` at each corner, from the 0xF9 that Icarus read after the
+first wake.
 
 .. list-table::
    :header-rows: 1
@@ -296,38 +310,45 @@ slow it had settled by 100 us.
    * - Netlist
      - Corner
      - Errors
-     - sleep_vsw_mv
-     - Word after the wake
+     - vdd_sw at the end of each sleep (mV)
+     - Words after the wakes
      - CPU (s)
-     - CPU without the sleep (s)
    * - pixel, extracted
      - typ_1p20V_25C
      - 0
-     - 20.2
-     - 0x80
-     - 146.7
-     - 133.1
+     - 20.2, 20.2
+     - 0x80, 0x80
+     - 363.9
    * - pixel, extracted
      - slow_1p08V_125C
      - 0
-     - 28.8
-     - 0x80
-     - 142.0
-     - 116.2
+     - 28.8, 28.8
+     - 0x80, 0x80
+     - 332.2
    * - pixel, extracted
      - fast_1p32V_m40C
      - 0
-     - 22.0
-     - 0x80
-     - 157.6
-     - 127.3
+     - 22.0, 22.0
+     - 0x80, 0x80
+     - 376.2
    * - pixel_kit
      - typ_1p20V_25C
      - 0
      -
-     - 0xFD
-     - 134.8
+     - 0xFD, 0xFD
+     - 366.0
+   * - pixel_kit
+     - slow_1p08V_125C
+     - 0
      -
+     - 0xFD, 0xFD
+     - 301.2
+   * - pixel_kit
+     - fast_1p32V_m40C
+     - 0
+     -
+     - 0xFD, 0xFD
+     - 354.0
 
 Standby bench
 -------------

@@ -1,4 +1,4 @@
-"""Read-out bench of the pixel: count and read out for four stored patterns, then sleep, wake and count again."""
+"""Read-out bench of the pixel: count and read out for four stored patterns, then twice sleep, wake and count again."""
 import re
 import subprocess
 import sys

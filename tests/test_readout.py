@@ -1,4 +1,6 @@
 """The read-out bench: its sequence, its reading of SO and its failures."""
+import shutil
+import subprocess
 from pathlib import Path
 
 import numpy as np
@@ -7,6 +9,7 @@ import pytest
 from tessel import bench, readout
 
 CASES = Path(__file__).parent / "cases"
+FAULTS = Path(__file__).parent / "faults"
 VDD = 1.2
 
 
@@ -237,6 +240,24 @@ def test_a_model_word_one_count_ahead_after_the_wake_is_counted():
     assert readout.word_errors(reads, ["xxxxxxxx", "11111001"]) == 1
     lines = readout.report_lines("pixel", reads, ["xxxxxxxx", "11111001"], ["00000000", "11111010"])
     assert lines[1].endswith("ERROR")
+
+
+def test_the_models_before_the_wake_mend_count_once_too_often_after_the_first_wake(tmp_path):
+    copy = tmp_path / "copy"
+    for source in readout.PIXEL_VERILOG:
+        target = copy / source.relative_to(readout.bench.ROOT)
+        target.parent.mkdir(parents=True, exist_ok=True)
+        shutil.copy(source, target)
+    patch = FAULTS / "pixel_model_wake_count.patch"
+    subprocess.run(["patch", "-p1", "-s", "-i", str(patch)], cwd=copy, check=True)
+    runs = readout.sequences()
+    reads = readout.all_reads(runs)
+    sources = [copy / source.relative_to(readout.bench.ROOT) for source in readout.PIXEL_VERILOG]
+    samples, warnings = readout.run_icarus(runs, tmp_path, sources)
+    words = readout.words_of(reads, samples)
+    assert warnings == []
+    assert (reads[-3].run, words[-3]) == ("sleep", "11111001")
+    assert readout.word_errors(reads, words) == 1
 
 
 def test_a_sequence_without_its_sleeps_fails():

@@ -53,5 +53,15 @@ module pixel (HIT, SHUTTER, SI, SCK, SHIFT, SLEEP, SLEEP_O, SO);
       bit6.state = 1'bx;
       bit7.state = 1'bx;
     end
+
+  // P comes up at random after a wake or a power-up, and a P that comes up high
+  // clears itself through the delay gate. At the slow corner the rail wakes in
+  // about 1.4 ns and the loop clears P within about 2 ns more, so a hit latch that
+  // has been unknown for 10 ns with SLEEP low is cleared. The delay is inertial:
+  // a sleep within those 10 ns starts them again.
+  wire #10 loop_settled = SLEEP === 1'b0 && hitlatch.state === 1'bx;
+
+  always @(posedge loop_settled)
+    hitlatch.state = 1'b0;
 `endif
 endmodule

@@ -5,6 +5,8 @@
 // read-out (every CNT low then). The model keeps the mux, so a broken rule
 // clocks the bit as the transistors do, and it prints a warning. Such an edge
 // stores the data selected before it, because the cell delays its data mux.
+// A clock that moves from or to unknown may or may not have risen, so such an
+// edge leaves the bit unknown unless the data equals what it holds.
 `timescale 1ns/1ps
 module dh_cntbit (CNT, SI, SCK, SHIFT, Q);
   input CNT, SI, SCK, SHIFT;
@@ -15,8 +17,14 @@ module dh_cntbit (CNT, SI, SCK, SHIFT, Q);
   // the 10 ps delay keeps the old selection for an edge made by SHIFT itself
   wire #0.01 data = SHIFT ? SI : ~state;
 
-  always @(posedge clock)
-    state <= data;
+  // the clock's level 1 ps before, which each edge is judged from
+  wire #0.001 clock_before = clock;
+
+  always @(clock)
+    if (clock_before === 1'b0 && clock === 1'b1)
+      state <= data;
+    else if (clock_before !== 1'b1 && clock !== 1'b0 && clock_before !== clock && data !== state)
+      state <= 1'bx;
 
   // shift rule
   always @(posedge SHIFT)

@@ -1,13 +1,33 @@
 // dh_hitlatch: a rising HIT edge sets P, CLR clears it and holds it clear.
+// An unknown CLR may or may not clear, and a HIT that moves from or to unknown
+// may or may not have risen, so either leaves P unknown unless P already holds
+// the value that it would take.
 `timescale 1ns/1ps
 module dh_hitlatch (HIT, CLR, P);
   input HIT, CLR;
   output P;
   reg state;
+  reg hit_seen, rose, may_rise;
 
-  always @(posedge HIT or posedge CLR)
-    if (CLR) state <= 1'b0;
-    else state <= 1'b1;
+  // HIT's level 1 ps before, which each edge is judged from
+  wire #0.001 hit_before = HIT;
+
+  // Only a change of HIT is an edge. CLR falls in the same time step as HIT's rise
+  // when the delay loop has no delay, and must not set P again.
+  always @(HIT or CLR) begin
+    rose = HIT !== hit_seen && hit_before === 1'b0 && HIT === 1'b1;
+    may_rise = HIT !== hit_seen && hit_before !== 1'b1 && HIT !== 1'b0 && hit_before !== HIT;
+    hit_seen = HIT;
+    if (CLR === 1'b1)
+      state <= 1'b0;
+    else if (CLR === 1'b0) begin
+      if (rose)
+        state <= 1'b1;
+      else if (may_rise && state !== 1'b1)
+        state <= 1'bx;
+    end else if (may_rise || state !== 1'b0)
+      state <= 1'bx;
+  end
 
   buf (P, state);
   // specify from Liberty: begin

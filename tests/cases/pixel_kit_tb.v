@@ -44,12 +44,10 @@ module pixel_kit_tb;
   endtask
 
   initial begin
-    // The hit latches start unknown, as a powered-up latch clears itself through the
-    // delay gate only in the transistors. Holding CLR high once clears both.
-    force pixel_dut.clr = 1'b1;
+    // pixel_kit's hit latch starts unknown, because its RTL does not model the delay
+    // loop that clears a powered-up latch, as pixel.v does. Holding CLR high once clears it.
     force kit_dut.clr = 1'b1;
-    #5 release pixel_dut.clr;
-    release kit_dut.clr;
+    #5 release kit_dut.clr;
 
     // a pattern through the shift chain
     shift_in(8'ha5);

@@ -24,7 +24,7 @@ On a fresh machine of the project's kind, from the repository's root:
     make                 # builds every view and the pixel, signs both off, prints signoff/pending
     bash .ci/run         # installs what the project uses and runs the tests (make test)
 
-`make test` builds every cell from source, extracts the cells and characterises the row cells, runs the pair-symmetry deck rules/pair_symmetry.drc on every CML block (`make symmetry`) and the outer-rail ground deck rules/outer_rail_ground.drc on every double-height cell (`make outer-rails`), checks the constraints between Liberty's grid points (`make between`), places and routes the pixel and maps pixel_kit (`make pixel pixel-kit`), builds each sizing variant of tests/cases/sizing in a copy under build/sizing and runs the standby bench on its re-routed pixel at every corner (`make sizing-variants`; today dh_pswitch's sleep buffer NMOS widened to 0.84 um), runs pytest (spread over `JOBS` processes with pytest-xdist), then `signoff run signoff/tessel.toml` and `signoff run signoff/pixel.toml`, and ends by printing `signoff/pending`. The hold, divider and toggle benches of signoff/tessel.toml (`python3 -m tessel.hold`, `python3 -m tessel.divider`, `python3 -m tessel.toggle`) simulate the extracted hlo_tff at both corners, and its switch bench (`python3 -m tessel.switch`) the extracted dh_pswitch. The read-out bench of signoff/pixel.toml (`python3 -m tessel.readout`) simulates the extracted pixel at every corner, with a sleep and a wake, and pixel_kit through the same words in the same run. The standby bench (`python3 -m tessel.standby`) reads the settled supply current of the sleeping pixel and of pixel_kit for four stored patterns and compares the pixel's with a hand sum of the header's off current and dh_pswitch's own leakage. It also prints the current that the input pins draw from their drivers in sleep (`standby.input_na_min` and `input_na_max`), and `python3 -m tessel.standby --input-cost` prints, by operating point, what each input held high costs. Both pixel benches take their ngspice options from tessel/bench.py (`PIXEL_OPTIONS`). Three planted faults route a changed pixel again: the count clock from Q_N must fail the read-out, and an inverted dh_pswitch sleep polarity and a switched net joined to VDDG must fail the standby ratio. pytest also checks the routed pixel's port nets (`python3 -m tessel.ports`: SLEEP reaches only the header, only VDDG devices drive SLEEP_O, no port buffer on SLEEP, SLEEP_O and SO) and its rails (`python3 -m tessel.rails --power VDD_SW`). The toggle bench finds the maximum and minimum toggle rates, the longest input transition, the supply current at 1 GHz and the energy per toggle of a chain of two hlo_tff, beside a chain of two sg13g2_dfrbp_1 toggle stages extracted from the kit's layout by `signoff extract` (build/extracted/sg13g2_dfrbp_1.spice, made by `make extract`). Every bench builds its decks and reads its results through one module, tessel/bench.py. `make views` also maps pixel_kit, because the library's switch bench reads it, so `make views` followed by `signoff run signoff/tessel.toml` runs on a fresh clone; `signoff run signoff/pixel.toml` needs `make pixel` as well. `make commit-views` copies rebuilt LEF and Liberty over the committed views in lef/ and lib/, which signoff compares with the rebuilt ones.
+`make test` builds every cell from source, extracts the cells and characterises the row cells, runs the pair-symmetry deck rules/pair_symmetry.drc on every CML block (`make symmetry`) and the outer-rail ground deck rules/outer_rail_ground.drc on every double-height cell (`make outer-rails`), checks the constraints between Liberty's grid points (`make between`), places and routes the pixel and maps pixel_kit (`make pixel pixel-kit`), builds each sizing variant of tests/cases/sizing in a copy under build/sizing and runs the standby bench on its re-routed pixel at every corner (`make sizing-variants`; today dh_pswitch's sleep buffer NMOS widened to 0.84 um), runs pytest (spread over `JOBS` processes with pytest-xdist), then `signoff run signoff/tessel.toml` and `signoff run signoff/pixel.toml`, and ends by printing `signoff/pending`. The hold, divider and toggle benches of signoff/tessel.toml (`python3 -m tessel.hold`, `python3 -m tessel.divider`, `python3 -m tessel.toggle`) simulate the extracted hlo_tff at both corners, and its switch bench (`python3 -m tessel.switch`) the extracted dh_pswitch. The read-out bench of signoff/pixel.toml (`python3 -m tessel.readout`) simulates the extracted pixel at every corner, with two sleeps and wakes, and pixel_kit through the same words in the same run. The standby bench (`python3 -m tessel.standby`) reads the settled supply current of the sleeping pixel and of pixel_kit for four stored patterns and compares the pixel's with a hand sum of the header's off current and dh_pswitch's own leakage. It also prints the current that the input pins draw from their drivers in sleep (`standby.input_na_min` and `input_na_max`), and `python3 -m tessel.standby --input-cost` prints, by operating point, what each input held high costs. Both pixel benches take their ngspice options from tessel/bench.py (`PIXEL_OPTIONS`). Three planted faults route a changed pixel again: the count clock from Q_N must fail the read-out, and an inverted dh_pswitch sleep polarity and a switched net joined to VDDG must fail the standby ratio. pytest also checks the routed pixel's port nets (`python3 -m tessel.ports`: SLEEP reaches only the header, only VDDG devices drive SLEEP_O, no port buffer on SLEEP, SLEEP_O and SO) and its rails (`python3 -m tessel.rails --power VDD_SW`). The toggle bench finds the maximum and minimum toggle rates, the longest input transition, the supply current at 1 GHz and the energy per toggle of a chain of two hlo_tff, beside a chain of two sg13g2_dfrbp_1 toggle stages extracted from the kit's layout by `signoff extract` (build/extracted/sg13g2_dfrbp_1.spice, made by `make extract`). Every bench builds its decks and reads its results through one module, tessel/bench.py. `make views` also maps pixel_kit, because the library's switch bench reads it, so `make views` followed by `signoff run signoff/tessel.toml` runs on a fresh clone; `signoff run signoff/pixel.toml` needs `make pixel` as well. `make commit-views` copies rebuilt LEF and Liberty over the committed views in lef/ and lib/, which signoff compares with the rebuilt ones.
 
 Two more targets are for developers and are not part of the tests. `make bench-char` characterises every cell afresh in build/bench-char and prints, for each cell and corner, the ngspice runs, transients and processes and their CPU seconds. `make compare-char` repeats one constraint and one pulse width of each cell with the earlier full-range bisection and compares them with the Liberty that `make lib` wrote. `make pixel-kit-place` places pixel_kit with ORFS for the area comparison in doc/pixel.rst. `make boundary` builds and extracts hlo_tff at each WL/WR from 0.3 to 1.0 and runs the hold bench on each (signoff/sweep.toml), and `make headroom` prints the operating points, stage gains and swing of the extracted hlo_tff at the slow corner. `make design` (tessel/design.py) builds candidate sizings of hlo_tff, each in its own folder extracted through signoff/sweep.toml with `-D folder=`, and judges each by the hold, divider and toggle benches, the levels on Q, the stage gains and the delay model. tessel/wr_plot.py draws the toggle rate against WR from its CSV, which is how doc/hlo_wr_sweep.png is made (matplotlib is in the test extras). `make model` prints the HLO-FF paper's delays tpd, Tdelay and TPD and f_toggle of the extracted hlo_tff at both corners, from its operating points, beside the toggle bench's maximum rate (doc/hlo_study.rst). `make header-study` runs the dh_pswitch header study of doc/pswitch.rst (about an hour of CPU, with `HEADER_JOBS` ngspice runs at once).
 
