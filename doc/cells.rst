@@ -105,6 +105,23 @@ simulated once at its answer. Pulse widths are bisected over the whole range at
 0.0186, 0.6408 and 2.5074 ns, because they grow too fast with the slew for a
 neighbour to seed them.
 
+dh_cntbit's constraints and pulse widths are each found from two histories,
+as side states, and Liberty gives the worse. In the fresh one the preparation's
+edges come a few nanoseconds before the measured ones. The held one starts from
+the operating point, with the closed latch's nets set by ngspice's ``.ic``, as
+after an unbounded hold. A constraint's preparation there stores its bit from
+SI held at that bit since the start, with the other bit stored. A pulse comes
+straight from the state that it changes. The data mux's PMOS node between the
+pairs of SHIFT and SI and of shn and qn floats while SHIFT and SI are high, and
+dr's rise waits for it to charge when SI falls. After a store of 1 it sits at
+about 0.31 V at the slow corner in the fresh history, and at 0.11 V in the held
+one, where leakage had taken it to 0.22 V before qn's edge coupled it lower
+(one ngspice run of each, 2026-12-24). So the held history sets the setup of a
+falling SI. At 0.51636 ns on both slews it is 133.7 ps at slow and 80.3 ps at
+typ in ``make lib`` of 2026-12-24, where the fresh history alone gave 113.3 and
+65.3 ps. tests/test_cntbit_history.py writes that case out edge by edge, apart
+from the description, and drops SI at Liberty's setup at both corners.
+
 A search asks only whether the cell ends in the expected state, so its
 transients leave ngspice's step free up to 100 ps and hold the truncation error
 tighter instead (reltol 1e-4, trtol 1). The PWL corners are breakpoints, so the
@@ -152,16 +169,25 @@ added and dh_hitlatch's finer recovery and removal grid, ``time make lib`` with
 wall time). A run of the same characterisation into another folder that day
 spent 658 s of it in ngspice. With the half minute of layout, LEF
 and extraction that is within the budget, so the pending row
-plan:budget:characterise was taken out. The arcs remain the largest share. Each
-of them is 7 transients held to a 5 to 25 ps step from start to end, the
-preparation of the state included. In the two-sided SI tables a point that its
-plane seeds costs 5 to 7 transients and a point of the first row or column 8 to
-18, and the four-sided SHIFT tables take about twice as many.
+plan:budget:characterise was taken out. Each delay arc is 7 transients held to
+a 5 to 25 ps step from start to end, the preparation of the state included.
+
+The held history of dh_cntbit (above) doubles the side states of every
+constraint and pulse width. On 2026-12-24 the characterisation of all three
+cells at both corners, on two cores (``taskset -c 6,7``, ``--jobs 2``), took
+11 min 16 s of wall time and 22.1 CPU-minutes of user time, 1,330 s of it in
+ngspice, for 4,322 runs (3,512 before the held history, in ``make lib`` with 6
+jobs the same day). The two-core budget of the plan for extraction and
+characterisation together is 12 minutes. In ``make lib`` with 7 jobs that day,
+constraints took 879 s of ngspice time (3,140 transients), delay arcs 404 s
+(756), pulse widths 176 s (896), leakage 24 s and the other input edges 16 s.
+A point of an SI table that its plane seeds now costs 7 to 9 transients and a
+point of the first row or column 10 to 28, and a point of a SHIFT table 8 to 45.
 
 ``make compare-char`` repeats one constraint and one pulse width of each cell
 with the earlier method (the whole range, ngspice's step held at 10 ps and its
-default tolerances) at a grid point, and compares them with build/lib. The run
-that brings this table gave:
+default tolerances) at a grid point, and compares them with build/lib. Its run
+of 2026-12-24, after ``make lib`` with both histories of dh_cntbit, gave:
 
 .. list-table::
    :header-rows: 1
@@ -174,43 +200,43 @@ that brings this table gave:
    * - typ
      - dh_cntbit, SI setup_rising rise
      - 1.263 / 0.51636
-     - 0.3018
-     - 0.3017
+     - 0.3337
+     - 0.3344
    * - typ
      - dh_cntbit, SCK min_pulse_width high
      - 0.6408
-     - 0.5230
-     - 0.5246
+     - 0.5278
+     - 0.5292
    * - typ
      - dh_hitlatch, CLR recovery_rising fall
      - 1.263 / 0.51636
-     - -0.0170
-     - -0.0168
+     - -0.0147
+     - -0.0142
    * - typ
      - dh_hitlatch, HIT min_pulse_width high
      - 0.6408
-     - 0.3680
-     - 0.3696
+     - 0.3568
+     - 0.3584
    * - slow
      - dh_cntbit, SI setup_rising rise
      - 1.263 / 0.51636
-     - 0.4800
-     - 0.4806
+     - 0.5226
+     - 0.5232
    * - slow
      - dh_cntbit, SCK min_pulse_width high
      - 0.6408
-     - 0.7319
-     - 0.7327
+     - 0.7373
+     - 0.7383
    * - slow
      - dh_hitlatch, CLR recovery_rising fall
      - 1.263 / 0.51636
-     - -0.0199
-     - -0.0205
+     - -0.0160
+     - -0.0174
    * - slow
      - dh_hitlatch, HIT min_pulse_width high
      - 0.6408
-     - 0.5223
-     - 0.5234
+     - 0.5103
+     - 0.5114
 
 The largest difference is 1.6 ps, within the 2 ps resolution of both searches.
 Both add the same 2 ps margin.
@@ -272,7 +298,8 @@ At the stated point, Liberty on the kit's grid was 8.0 ps optimistic against
 10 ps, and on the finer grid it is 5.7 ps pessimistic. The finer grid adds 85
 transients and about 2 s of ngspice time to the characterisation of both
 corners. ``python3 -m tessel.characterise.between`` on the Liberty of the finer
-grid (2026-12-23) found no miss among its 73 points. The most optimistic point
+grid (2026-12-23) found no miss among its 73 points, and ``make between`` again
+none on 2026-12-24, with both histories of dh_cntbit. The most optimistic point
 is dh_cntbit's SHIFT setup_rising rise at 0.2675 and 0.8897 ns, typical corner,
 where Liberty asks for 23 ps less than the cell needs against an allowance of
 29 ps.

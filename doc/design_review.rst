@@ -273,3 +273,8 @@ Faults found in the built library after the reviews, one row each.
        unknown, and dh_cntbit.v counted a clock rising to unknown.
      - pixel.v clears the latch 10 ns after a wake. The read-out bench's
        first wake has no blocked hit.
+   * - 2
+     - dh_cntbit's Liberty setup for a falling SI after a long high was 13 to
+       17 ps short at slow: a data mux node floats and leaks low.
+     - Constraints and widths are also found from the operating point.
+       tests/test_cntbit_history.py.

@@ -207,6 +207,72 @@ def test_cases_out_of_time_order_or_with_other_inputs_are_refused():
         simulate._check_cases([good], ["A"], ["A", "Y", "VDD", "VSS"], [])
 
 
+def test_a_held_start_sets_first_levels_and_stored_nets():
+    d = Drive(1.2, THRESHOLDS, {"A": 0, "B": 0})
+    d.hold({"s1": 0, "qn": 1}, A=1)
+    d.edge("A", 2.0)
+    case = d.case({}, 3.0)
+    assert case.initial == {"s1": 0.0, "qn": 1.2}
+    assert case.waves["A"][0] == (0.0, 1.2) and case.waves["A"][-1][1] == 0.0
+    assert Drive(1.2, THRESHOLDS, {"A": 0}).case({}, 1.0).initial == {}
+
+
+def test_a_held_start_refuses_a_level_between_rails_or_an_input_that_has_moved():
+    d = Drive(1.2, THRESHOLDS, {"A": 0})
+    with pytest.raises(ValueError):
+        d.hold({"s1": 0.5})
+    d.edge("A", 1.0)
+    with pytest.raises(ValueError):
+        d.hold({}, A=1)
+
+
+def test_cases_of_one_run_with_other_stored_states_are_refused():
+    plain = simulate.Case({"A": [(0, 0), (1e-9, 1.2)]}, {}, 2e-9)
+    held = simulate.Case({"A": [(0, 0), (1e-9, 1.2)]}, {}, 2e-9, initial={"qn": 1.2})
+    simulate._check_cases([held, held], ["A"], ["A", "VDD", "VSS"], [])
+    with pytest.raises(SimulationError):
+        simulate._check_cases([plain, held], ["A"], ["A", "VDD", "VSS"], [])
+    with pytest.raises(SimulationError):
+        simulate._check_cases([held, plain], ["A"], ["A", "VDD", "VSS"], [])
+
+
+NETLIST = """* two inverters
+.subckt other A Y VDD VSS
+X0 Y A VSS VSS sg13_lv_nmos w=0.5u l=0.13u
+.ends other
+.subckt cell A Y VDD VSS
+X0 mid A VSS VSS sg13_lv_nmos w=0.5u
++ l=0.13u
+X1 Y mid VDD VDD sg13_lv_pmos w=0.76u l=0.13u
+C0 c1 VSS 0.1f
+.ends cell
+"""
+
+
+def test_the_stored_state_line_names_the_cells_own_nets(tmp_path):
+    netlist = tmp_path / "cell.spice"
+    netlist.write_text(NETLIST)
+    assert simulate.subcircuit_nets(netlist, "cell") == {"A", "Y", "VDD", "VSS", "mid", "c1"}
+    assert simulate.initial_line(netlist, "cell", {"mid": 1.2, "Y": 0.0}) == [".ic v(xdut.Y)=0 v(xdut.mid)=1.2"]
+    assert simulate.initial_line(netlist, "cell", {}) == []
+
+
+def test_a_stored_state_on_a_net_of_another_cell_or_no_cell_fails(tmp_path):
+    netlist = tmp_path / "cell.spice"
+    netlist.write_text(NETLIST)
+    with pytest.raises(SimulationError, match="no net nonet"):
+        simulate.initial_line(netlist, "cell", {"nonet": 0.0})
+    with pytest.raises(SimulationError, match="holds no subcircuit"):
+        simulate.initial_line(netlist, "missing", {"mid": 0.0})
+    garbled = tmp_path / "garbled.spice"
+    garbled.write_text("* no subcircuit here\nX0 a b c d e\n")
+    with pytest.raises(SimulationError):
+        simulate.subcircuit_nets(garbled, "cell")
+    garbled.write_text(".subckt cell A Y\nQ1 a b c npn\n.ends\n")
+    with pytest.raises(SimulationError, match="of no kind"):
+        simulate.subcircuit_nets(garbled, "cell")
+
+
 # library header
 
 def test_kit_header_thresholds():

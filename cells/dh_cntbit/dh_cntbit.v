@@ -40,14 +40,14 @@ module dh_cntbit (CNT, SI, SCK, SHIFT, Q);
     if (SHIFT) (posedge SCK => (Q : SCK)) = (0.6460, 0.6769);
     if (SCK && ~CNT) (posedge SHIFT => (Q : SHIFT)) = (0.6249, 0.6580);
     if (CNT && ~SCK) (negedge SHIFT => (Q : SHIFT)) = (0.6898, 0.7248);
-    $width(posedge CNT, 0.4910);
-    $width(negedge CNT, 0.5709);
-    $width(posedge SCK, 0.5246);
-    $width(negedge SCK, 0.5278);
+    $width(posedge CNT, 0.4957);
+    $width(negedge CNT, 0.5725);
+    $width(posedge SCK, 0.5278);
+    $width(negedge SCK, 0.5374);
     // hold of posedge SHIFT against negedge SCK is -0.7332 in Liberty, which a lone $hold cannot hold
     // setup of negedge SHIFT against posedge SCK is -0.8451 in Liberty, which a lone $setup cannot hold
     $setup(posedge SHIFT, posedge SCK, 0.8014);
-    $setuphold(posedge SCK &&& SHIFT, negedge SI, 0.0066, 0.0109);
+    $setuphold(posedge SCK &&& SHIFT, negedge SI, 0.0290, 0.0109);
     $setuphold(posedge SCK &&& SHIFT, posedge SI, 0.2057, -0.1869);
   endspecify
   // specify from Liberty: end

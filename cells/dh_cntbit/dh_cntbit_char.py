@@ -17,24 +17,33 @@ class CountBit(Plan):
                ("SI", None, "SI", "SI"), ("SHIFT", None, "SHIFT", "SHIFT")]
     constraint_when = {("SI", "SCK"): "SHIFT"}
 
-    def _load(self, d, q, t):
-        """Shift q in with SCK while SHIFT is high and SCK starts low."""
+    @staticmethod
+    def _stored(q, ck):
+        """The nets of the closed latch that store Q = q: the slave's while ck is low, else the master's."""
+        return {"m1": 1 - q, "m2": q} if ck else {"s1": q, "qn": 1 - q}
+
+    def _load(self, d, q, t, held=False):
+        """Shift q in with SCK while SHIFT is high and SCK starts low. Held, SI has been at q
+        since the operating point with !q stored, as after an unbounded hold, so the floating nodes
+        of the data mux sit where leakage leaves them when the SCK edge flips the bit."""
         p = self.pace
+        if held:
+            d.hold(self._stored(1 - q, 0), SI=q)
         d.set("SI", q, t)
         d.edge("SCK", t + p)
         d.edge("SCK", t + 2 * p)
         return t + 3 * p
 
-    def _count_mode(self, d, q, t):
+    def _count_mode(self, d, q, t, held=False):
         """Store q, then leave shift mode while SCK and CNT are low."""
-        t = self._load(d, q, t)
+        t = self._load(d, q, t, held)
         d.edge("SHIFT", t)
         return t + self.pace
 
-    def _count_state(self, d, cnt, q):
+    def _count_state(self, d, cnt, q, held=False):
         """Count mode storing q, with CNT at cnt and SI at !q, ready for SHIFT to rise."""
         p = self.pace
-        t = self._count_mode(d, q ^ cnt, 0.3)
+        t = self._count_mode(d, q ^ cnt, 0.3, held)
         d.set("CNT", cnt, t)
         d.set("SI", 1 - q, t + p)
         return t + 2 * p
@@ -149,18 +158,29 @@ class CountBit(Plan):
             t += 3 * p
         return self._leakage(d, t, {"Q": q})
 
+    # Every constraint and pulse width is found from two histories, and the Liberty gives the worse:
+    # fresh, the preparation's edges a few nanoseconds before the measured ones, and held, from
+    # the operating point as after an unbounded hold. The data mux's PMOS node between the pairs
+    # of SHIFT and SI and of shn and qn floats while SHIFT and SI are high, and leakage and the
+    # edge of qn take it far lower than a fresh preparation leaves it, which delays dr's rise.
+    histories = (False, True)
+
     def constraints(self):
+        def sides(states):
+            return list(product(states, self.histories))
+
         return [
-            ("SI", "SCK", "setup_rising", [("rise_constraint", [0, 1]), ("fall_constraint", [0, 1])]),
-            ("SI", "SCK", "hold_rising", [("rise_constraint", [0, 1]), ("fall_constraint", [0, 1])]),
-            ("SHIFT", "SCK", "setup_rising", [("rise_constraint", list(product([0, 1], [0, 1]))),
-                                              ("fall_constraint", [0, 1])]),
-            ("SHIFT", "SCK", "hold_falling", [("rise_constraint", list(product([0, 1], [0, 1])))]),
+            ("SI", "SCK", "setup_rising", [("rise_constraint", sides([0, 1])), ("fall_constraint", sides([0, 1]))]),
+            ("SI", "SCK", "hold_rising", [("rise_constraint", sides([0, 1])), ("fall_constraint", sides([0, 1]))]),
+            ("SHIFT", "SCK", "setup_rising", [("rise_constraint", sides(list(product([0, 1], [0, 1])))),
+                                              ("fall_constraint", sides([0, 1]))]),
+            ("SHIFT", "SCK", "hold_falling", [("rise_constraint", sides(list(product([0, 1], [0, 1]))))]),
         ]
 
     def widths(self):
-        # sides are the stored Q and the level of the other clock, which the clock mux still sees
-        sides = list(product([0, 1], [0, 1]))
+        # sides are the stored Q and the level of the other clock, which the clock mux still sees,
+        # each from both histories
+        sides = list(product(product([0, 1], [0, 1]), self.histories))
         return [("CNT", [("rise_constraint", sides), ("fall_constraint", sides)]),
                 ("SCK", [("rise_constraint", sides), ("fall_constraint", sides)])]
 
@@ -168,13 +188,14 @@ class CountBit(Plan):
         p = self.pace
         lo, hi = span
         rising = direction == "rise_constraint"
+        side, held = side
         if pin == "SI":
             cnt = side
             d = self.drive(CNT=cnt, SI=0, SCK=0, SHIFT=1)
             fc, fr = d.full(con_slew), d.full(rel_slew)
             if kind == "setup_rising":
                 start = 1 - rising
-                t = self._load(d, start, 0.3)
+                t = self._load(d, start, 0.3, held)
                 tc = t + 0.2 + hi + fc / 2 + fr / 2
                 d.edge("SI", tc - x, con_slew)
                 d.edge("SCK", tc, rel_slew)
@@ -182,7 +203,7 @@ class CountBit(Plan):
                 last = max(tc - x + fc / 2, tc + fr / 2)
             else:
                 old = 1 - rising
-                t = self._load(d, 1 - old, 0.3)
+                t = self._load(d, 1 - old, 0.3, held)
                 d.set("SI", old, t)
                 tc = t + p + fr / 2 + fc / 2 - lo
                 d.edge("SCK", tc, rel_slew)
@@ -195,7 +216,7 @@ class CountBit(Plan):
             cnt, q = side
             d = self.drive(CNT=0, SI=0, SCK=0, SHIFT=1)
             fc, fr = d.full(con_slew), d.full(rel_slew)
-            t = self._count_state(d, cnt, q)
+            t = self._count_state(d, cnt, q, held)
             tc = t + 0.2 + hi + fc / 2 + fr / 2
             d.edge("SHIFT", tc - x, con_slew)
             d.edge("SCK", tc, rel_slew)
@@ -205,7 +226,7 @@ class CountBit(Plan):
             q = side
             d = self.drive(CNT=0, SI=0, SCK=0, SHIFT=1)
             fc, fr = d.full(con_slew), d.full(rel_slew)
-            t = self._load(d, q, 0.3)
+            t = self._load(d, q, 0.3, held)
             d.set("SI", 1 - q, t)
             t += p
             tc = t + 0.2 + hi + fc / 2 + fr / 2
@@ -217,7 +238,7 @@ class CountBit(Plan):
             cnt, q = side
             d = self.drive(CNT=0, SI=0, SCK=0, SHIFT=1)
             fc, fr = d.full(con_slew), d.full(rel_slew)
-            t = self._count_state(d, cnt, q)
+            t = self._count_state(d, cnt, q, held)
             high = 1.0 * p + fr + fc - lo
             tc = t + fr / 2 + high + fr / 2
             d.edge("SCK", tc - high, rel_slew)
@@ -231,7 +252,19 @@ class CountBit(Plan):
         p = self.pace
         d = self.drive(CNT=0, SI=0, SCK=0, SHIFT=1)
         full = d.full(slew)
-        q, other = side
+        (q, other), held = side
+        expect = 1 - q if direction == "rise_constraint" else q
+        if held:
+            # the pulse comes straight from the state it leaves, held since the operating point:
+            # the pulsed clock at its level before the pulse, the bit that the pulse changes stored
+            before = int(direction == "fall_constraint")
+            shift = int(pin == "SCK")
+            levels = {pin: before, "SCK" if pin == "CNT" else "CNT": other, "SHIFT": shift}
+            # in shift mode SI holds the bit that the pulse stores; in count mode it stays at q
+            levels["SI"] = expect if shift else q
+            d.hold(self._stored(1 - expect, before), **levels)
+            end = d.pulse(pin, 0.3 + full / 2 + QUIET_NS, x, slew) + 1.5 * p
+            return d.case({"Q": 0.0}, end, 10.0, {"expect": {"Q": expect}})
         if pin == "CNT":
             t = self._count_mode(d, q, 0.3)
             d.set("SCK", other, t)
@@ -248,7 +281,6 @@ class CountBit(Plan):
                 d.edge("SI", t)
                 t += p
         end = d.pulse(pin, t + full / 2 + QUIET_NS, x, slew) + 1.5 * p
-        expect = 1 - q if direction == "rise_constraint" else q
         return d.case({"Q": 0.0}, end, 10.0, {"expect": {"Q": expect}})
 
 

@@ -49,7 +49,9 @@ class Case:
     """One transient: piecewise-linear inputs in seconds and volts, loads in farads.
 
     max_step caps ngspice's internal step; None keeps ngspice's default, the print step.
-    reltol and trtol are set again for every case, so a case never inherits the one before."""
+    reltol and trtol are set again for every case, so a case never inherits the one before.
+    initial maps nets inside the cell to volts that the operating point holds (.ic), so that a
+    run starts with that state stored and every other node as after an unbounded hold."""
     waves: dict
     loads: dict
     tstop: float
@@ -59,6 +61,7 @@ class Case:
     max_step: float = None
     reltol: float = RELTOL
     trtol: float = TRTOL
+    initial: dict = field(default_factory=dict)
 
 
 def subcircuit_ports(netlist, cell):
@@ -71,6 +74,41 @@ def subcircuit_ports(netlist, cell):
     raise SimulationError("%s holds no subcircuit %s" % (netlist, cell))
 
 
+def _device_nets(words):
+    """The nets of one device line: before the model or subcircuit name of an X or M line, the two
+    terminals of a two-terminal element."""
+    kind = words[0][:1].upper()
+    terminals = [w for w in words[1:] if "=" not in w]
+    if kind in "XM":
+        return terminals[:-1]
+    if kind in "RCLDVI":
+        return terminals[:2]
+    raise SimulationError("device line %s is of no kind that the stored state reads" % words[0])
+
+
+def subcircuit_nets(netlist, cell):
+    """Every net name inside a subcircuit: its ports and the nets of its device lines."""
+    text = re.sub(r"\n\+", " ", Path(netlist).read_text())
+    nets, inside = set(), False
+    for line in text.splitlines():
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].lower() == ".subckt":
+            inside = len(words) >= 2 and words[1] == cell
+            if inside:
+                nets.update(w for w in words[2:] if "=" not in w)
+            continue
+        if words[0].lower() == ".ends":
+            inside = False
+            continue
+        if inside:
+            nets.update(_device_nets(words))
+    if not nets:
+        raise SimulationError("%s holds no subcircuit %s" % (netlist, cell))
+    return nets
+
+
 def _check_cases(cases, inputs, ports, outputs, supplies=()):
     for case in cases:
         if sorted(case.waves) != inputs:
@@ -81,15 +119,29 @@ def _check_cases(cases, inputs, ports, outputs, supplies=()):
                 raise SimulationError("points of %s are not in time order" % pin)
         if case.gear != cases[0].gear:
             raise SimulationError("cases of one run ask for different integration methods")
+        if case.initial != cases[0].initial:
+            raise SimulationError("cases of one run start from different stored states")
     missing = [p for p in ports if p not in inputs and p not in outputs and p not in ("VDD", "VSS")
                and p not in supplies]
     if missing:
         raise SimulationError("ports with no source or load: %s" % " ".join(missing))
 
 
-def circuit_text(netlist, cell, ports, corner, inputs, outputs, gear, supplies=None):
+def initial_line(netlist, cell, initial):
+    """The .ic line of a case's stored state, whose every net the cell must hold."""
+    if not initial:
+        return []
+    nets = subcircuit_nets(netlist, cell)
+    missing = sorted(set(initial) - nets)
+    if missing:
+        raise SimulationError("%s has no net %s inside %s for the stored state" % (netlist, " ".join(missing), cell))
+    return [".ic " + " ".join("v(xdut.%s)=%.6g" % (net, float(volts)) for net, volts in sorted(initial.items()))]
+
+
+def circuit_text(netlist, cell, ports, corner, inputs, outputs, gear, supplies=None, initial=None):
     """The circuit that a session loads once; every case alters its sources and loads.
-    supplies maps each supply port beyond VDD and VSS to its voltage."""
+    supplies maps each supply port beyond VDD and VSS to its voltage; initial is the stored state
+    that the operating point holds (.ic), so cases that start from another one need a session of their own."""
     lines = ["* tessel characterisation of %s at %s" % (cell, corner.name),
              ".lib cornerMOSlv.lib %s" % corner.models,
              ".include %s" % Path(netlist).resolve(),
@@ -108,7 +160,7 @@ def circuit_text(netlist, cell, ports, corner, inputs, outputs, gear, supplies=N
     for pin in outputs:
         lines.append("c%s %s 0 0" % (pin.lower(), pin))
     lines.append("xdut %s %s" % (" ".join(ports), cell))
-    return lines
+    return lines + initial_line(netlist, cell, initial)
 
 
 def vector_names(inputs, outputs, supplies=()):
@@ -294,7 +346,8 @@ def run(folder, netlist, cell, ports, corner, cases, outputs, sessions="build/ch
     inputs = sorted(cases[0].waves)
     supplies = dict(supplies or {})
     _check_cases(cases, inputs, ports, outputs, supplies)
-    circuit = circuit_text(netlist, cell, ports, corner, inputs, outputs, cases[0].gear, supplies)
+    circuit = circuit_text(netlist, cell, ports, corner, inputs, outputs, cases[0].gear, supplies,
+                           cases[0].initial)
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     for old in folder.glob("case*.txt"):

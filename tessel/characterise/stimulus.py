@@ -11,6 +11,20 @@ class Drive:
         self.derate = thresholds["slew_derate"]
         self.level = dict(levels)
         self.points = {pin: [(0.0, vdd * level)] for pin, level in levels.items()}
+        self.initial = {}
+
+    def hold(self, nets, **inputs):
+        """Start from the operating point with these nets of the cell at these levels (0 or 1) and
+        the inputs, which have no edge yet, at these first levels, as after an unbounded hold."""
+        for pin, level in inputs.items():
+            if len(self.points[pin]) > 1:
+                raise ValueError("%s already has an edge, so its first level is set" % pin)
+            self.points[pin] = [(0.0, level * self.vdd)]
+            self.level[pin] = level
+        for net, level in nets.items():
+            if level not in (0, 1):
+                raise ValueError("stored level of %s is %r, not 0 or 1" % (net, level))
+            self.initial[net] = level * self.vdd
 
     def full(self, slew):
         """0 to 100% time of the ramp whose measured slew is the table's index."""
@@ -65,4 +79,4 @@ class Drive:
             if pts[-1][0] >= tstop_ns * 1e-9:
                 raise ValueError("%s still moves at the end of the run" % pin)
         loads = {pin: c * 1e-12 for pin, c in loads_pf.items()}
-        return Case(waves, loads, tstop_ns * 1e-9, tstep_ps * 1e-12, dict(info or {}))
+        return Case(waves, loads, tstop_ns * 1e-9, tstep_ps * 1e-12, dict(info or {}), initial=dict(self.initial))
