@@ -278,3 +278,8 @@ Faults found in the built library after the reviews, one row each.
        17 ps short at slow: a data mux node floats and leaks low.
      - Constraints and widths are also found from the operating point.
        tests/test_cntbit_history.py.
+   * - 3
+     - hlo_tff.v reset the state during sleep and held Q at 0 under RST with
+       the clock running; the extracted cell did neither.
+     - The model gives an unknown state there; a wider reset device cost the
+       toggle ratio. tests/test_hlo_reset.py.

@@ -33,9 +33,20 @@ SLEEP turns the pass switch from VBN off and pulls every tail gate to VSS, so
 both outputs rise to VDD. RST (active high, while awake) pulls the holding
 latch to state 0 through a 2 um device beside each latching pair, matched by a
 dummy with its gate on VSS on the other side. In the CK-high phase it resets the
-master and the slave copies it, and in the CK-low phase it resets the slave, so
-Q is 0 in either phase and the first rising CK after RST falls gives Q = 1. The
-Verilog model states this, and SLEEP makes its state unknown.
+master and the slave copies it, and in the CK-low phase it resets the slave.
+So with the clock stopped Q is 0 in either phase, and the first rising CK after
+RST falls gives Q = 1. RST holds Q at 0 with the clock stopped only. While the
+clock runs, the master reads the slave's inverse, 1, in the CK-low phase, and
+after each rising CK the slave reads that 1 before the 2 um device overturns
+the master's 9 um latching pair. Q - Q_N then peaks at up to +236 mV at typ and
++181 mV at slow at 1 GHz, and at 0.1 GHz it is back below -150 mV 847 ps (typ)
+and 947 ps (slow) after the rising CK. A cell clocked by Q that is not held in
+the same reset counts these pulses. The tails are off in sleep, so RST does
+nothing there: after a sleep with a 2 ns RST pulse inside it the cell woke with
+Q - Q_N at +367 mV (typ) and +335 mV (slow). The figures come from the
+extracted cell in the conditions of tests/test_hlo_reset.py (2026-12-24). The
+Verilog model gives an unknown state after a sleep unless RST is high at the
+wake, and after a rising CK under RST until CK falls or has stayed high 2 ns.
 
 .. list-table:: Ports
    :header-rows: 1
@@ -54,7 +65,7 @@ Verilog model states this, and SLEEP makes its state unknown.
      - high cuts every tail, Q and Q_N go to VDD
    * - RST
      - CMOS in
-     - high gives state 0
+     - high gives state 0 while awake, held with the clock stopped
    * - VBN
      - bias, Metal3
      - gate voltage of the tails

@@ -7,7 +7,7 @@ tessel-count is a cell library and a shuttle test die on IHP SG13G2 for the read
 | dh_cntbit | ripple counter bit that becomes a shift-register bit in read-out, rising edge. Count mode (SHIFT low): clock CNT, D = !Q. Shift mode (SHIFT high): clock SCK, D = SI | CNT, SI, SCK, SHIFT, Q, VDD, VSS |
 | dh_hitlatch | a rising HIT edge sets P, which stays high until CLR. The pixel makes its count pulse by feeding CLR from P through a delay | HIT, CLR, P, VDD, VSS |
 | dh_pswitch | header switch: a PMOS from the always-on VDDG to the middle rail VDD, off while SLEEP is high. SLEEP_O is SLEEP buffered on VDDG for a daisy chain. VDDG enters on Metal2 | SLEEP, SLEEP_O, VDDG, VDD, VSS |
-| hlo_tff | MOS CML T flip-flop after the HLO-FF: Q toggles on each rising CK, RST gives state 0, SLEEP cuts every tail and sends Q and Q_N to VDD. A LEF block (CLASS BLOCK), biased through VBN on Metal3 | CK, CK_N, Q, Q_N, SLEEP, RST, VBN, VDD, VSS |
+| hlo_tff | MOS CML T flip-flop after the HLO-FF: Q toggles on each rising CK, RST gives state 0 while awake and holds it with the clock stopped, SLEEP cuts every tail and sends Q and Q_N to VDD. A LEF block (CLASS BLOCK), biased through VBN on Metal3 | CK, CK_N, Q, Q_N, SLEEP, RST, VBN, VDD, VSS |
 
 The row cells are 7.56 um high on their own 0.48 um site, TesselDoubleSite, and sit in the kit's 3.78 um rows beside sg13g2_stdcell. Their rails are VSS at the bottom and the top and VDD in the middle, on Metal1, and each cell ties its own wells. dh_pswitch's PMOS sit in an NWell island tied to VDDG, inset from the cell's sides by the kit's NW.b1 spacing and the furthest reach of a neighbour's NWell. doc/pswitch.rst gives its header study and the choice of a 6 um minimum-length sg13_lv_pmos header.
 
