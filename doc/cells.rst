@@ -65,9 +65,11 @@ Liberty's next_state and the Verilog model say. The SHIFT rule of the Verilog
 model still forbids these edges in use.
 
 The shortest HIT pulse that dh_hitlatch takes is its min_pulse_width in the
-Liberty files, 370 ps high at the typical corner (``$width`` in the Verilog
-model). signoff's arcs check simulates the cell at that width and 30% short of
-it at both corners.
+Liberty files, which grows with the HIT slew (the Liberty's table): 357 ps high
+at the typical corner for a 0.64 ns edge and 640 ps for a 2.51 ns edge, and
+933 ps for a 2.51 ns edge at the slow corner. The Verilog model's ``$width``
+takes the figure of the 0.64 ns edge. signoff's arcs check simulates the cell at
+that width and 30% short of it at both corners.
 
 Characterisation
 ----------------

@@ -48,6 +48,10 @@ extracted cell in the conditions of tests/test_hlo_reset.py (2026-12-24). The
 Verilog model gives an unknown state after a sleep unless RST is high at the
 wake, and after a rising CK under RST until CK falls or has stayed high 2 ns.
 
+With CK and CK_N equal, as a sleeping driver leaves them, an awake hlo_tff
+oscillates on its own and loses its state, so a cell sleeps and wakes together
+with the cell that drives its clock.
+
 .. list-table:: Ports
    :header-rows: 1
 

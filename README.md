@@ -13,7 +13,7 @@ The row cells are 7.56 um high on their own 0.48 um site, TesselDoubleSite, and 
 
 dh_cntbit muxes its clock inside the cell, so a change of SHIFT is a clock edge whenever the newly selected clock is high. SHIFT may rise only while SCK is low, and may fall only while SCK is low after a complete zero-filling read-out, when every CNT is low.
 
-hlo_tff's CML levels are VDD high and VDD - 350 mV low. Until cml_bias exists its bias comes from a fixture in signoff/tessel.toml. doc/hlo_study.rst gives its design point for speed (WR = 10 um at 16 uA/um, WL/WR = 0.9), the static boundary, the operating points at the slow corner, its toggle rates beside a sg13g2_dfrbp_1 toggle stage and the delay model.
+hlo_tff's CML levels are VDD high and VDD - 350 mV low. With CK and CK_N equal, as a sleeping driver leaves them, an awake hlo_tff oscillates on its own and loses its state, so a cell sleeps and wakes together with the cell that drives its clock. Until cml_bias exists its bias comes from a fixture in signoff/tessel.toml. doc/hlo_study.rst gives its design point for speed (WR = 10 um at 16 uA/um, WL/WR = 0.9), the static boundary, the operating points at the slow corner, its toggle rates beside a sg13g2_dfrbp_1 toggle stage and the delay model.
 
 The pixel (blocks/pixel/) counts hits with dh_hitlatch and eight dh_cntbit as a ripple down counter, and reads the count out MSB first through the same bits as a shift chain (ports HIT, SHUTTER, SI, SCK, SHIFT, SLEEP, SLEEP_O, SO, VDDG, VSS). ORFS places and routes it in CoreSite rows beside kit cells, with a kit AND gate as the shutter until dh_shutter is drawn. It is power-gated: dh_pswitch feeds every row rail, the switched net VDD_SW (no pin), from the always-on supply VDDG, and SLEEP_O passes SLEEP on to the next pixel. Every wake must be followed by a complete zero-filling read-out, because the bits come back at random. pixel_kit (blocks/pixel_kit/) is the same function from kit cells only, mapped by Yosys, with no switch, and is the reference of the standby bench. doc/pixel.rst describes both.
 
