@@ -1,8 +1,4 @@
-"""dh_cntbit's SI setup after SI has been high for an unbounded time, against the Liberty files.
-
-The stimulus here is written out edge by edge, apart from the characteriser's description of the
-cell: SI high with Q = 0 from the operating point, an SCK edge that stores 1, then SI falls at the
-Liberty's setup_rising fall_constraint before the next rising SCK, which must store 0."""
+"""dh_cntbit's SI setup after SI has been high for an unbounded time, against the Liberty files."""
 from pathlib import Path
 
 import pytest
@@ -30,7 +26,9 @@ def liberty_setup_ns(corner):
 
 
 def held_case(corner, cnt, setup_ns):
-    """SI high and Q = 0 from the operating point (the slave's s1 low, qn high), SCK stores 1, SI falls."""
+    """SI high and Q = 0 from the operating point (the slave's s1 low, qn high), SCK stores 1, SI falls.
+
+    The edges are written out here, apart from the characteriser's description of the cell."""
     vdd = CORNERS[corner].vdd
     d = Drive(vdd, THRESHOLDS, {"CNT": cnt, "SI": 1, "SCK": 0, "SHIFT": 1})
     d.hold({"s1": 0, "qn": 1})

@@ -1,15 +1,4 @@
-"""hlo_tff's RST, the extracted cell against its Verilog model: a reset pulse inside a sleep, and RST
-held high while the clock runs at 1 GHz, at the typical and the slow corner.
-
-One list of input events drives both: a testbench that this file writes for Icarus, which prints the
-model's Q at each read, and an ngspice deck of the extracted cell. The cell's CK and CK_N swing
-between VDD - 350 mV and VDD with 20 ps edges, each behind an rppd of the cell's load size (a CML
-driver's Thevenin model). Its Q and Q_N clock a second hlo_tff, and the supply ramps in 1 ns.
-
-Where the model reads 0 or 1, Q - Q_N of the cell must read as that state by the level standard's
-150 mV. After a rising CK, the cell's highest Q - Q_N (lowest, for 1) until the next rise is judged against the
-model's Q, where the model keeps a known Q across that edge. An unknown Q of the model is not
-judged."""
+"""hlo_tff's RST: the extracted cell against its Verilog model, in sleep and with the clock running."""
 import subprocess
 from pathlib import Path
 
@@ -93,6 +82,8 @@ def model_reads(tmp_path, events, reads, stop, model=MODEL):
 
 
 def deck(corner, events, stop, wave):
+    """The extracted cell, its CK and CK_N each behind an rppd of its load's size (a CML driver's
+    Thevenin model), its Q and Q_N clocking a second hlo_tff, and the supply ramping in 1 ns."""
     vdd = corner["vdd"]
     low = vdd - bench.CML_SWING
     load_w, load_l, _, _ = bench.read_bias_sizes(EXTRACTED)
@@ -133,7 +124,11 @@ def difference(wave, start, end):
 
 
 def judge(model, wave, events, reads, stop):
-    """Error lines where a known state of the model and the cell's Q - Q_N disagree."""
+    """Error lines where a known state of the model and the cell's Q - Q_N disagree.
+
+    Q - Q_N must read as the model's 0 or 1 by the level standard's 150 mV at each read, and over
+    the whole time from a rising CK to the next one where the model keeps a known Q across it.
+    An unknown Q of the model is not judged."""
     errors = []
     for time, label in reads:
         state = model.get(time)
