@@ -11,6 +11,7 @@ from pathlib import Path
 import numpy as np
 
 from tessel.characterise.simulate import SEED, SimulationError, check_log, read_waveform
+from tessel.characterise.simulate import subcircuit_elements as simulate_elements
 
 ROOT = Path(__file__).resolve().parent.parent
 KIT = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
@@ -431,27 +432,10 @@ RPPD_TNOM = 27.0
 
 def subcircuit_elements(path, cell):
     """name -> (nodes, parameters) of every element of a cell's subcircuit."""
-    path = Path(path)
-    if not path.is_file():
-        raise BenchError("netlist %s is missing" % path)
-    text = re.sub(r"\n\+", " ", path.read_text(errors="replace"))
-    elements, inside, found = {}, False, False
-    for line in text.splitlines():
-        words = line.split()
-        if not words or words[0].startswith("*"):
-            continue
-        if words[0].lower() == ".subckt":
-            inside = words[1] == cell
-            found |= inside
-        elif words[0].lower() == ".ends":
-            inside = False
-        elif inside and not words[0].startswith("."):
-            nodes = [w for w in words[1:] if "=" not in w]
-            params = dict(w.split("=", 1) for w in words[1:] if "=" in w)
-            elements[words[0]] = (nodes, params)
-    if not found:
-        raise BenchError("%s holds no subcircuit %s" % (path, cell))
-    return elements
+    try:
+        return simulate_elements(path, cell)
+    except SimulationError as error:
+        raise BenchError(str(error)) from None
 
 
 def read_mos(path, cell, model="sg13_lv_nmos"):

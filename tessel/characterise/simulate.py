@@ -74,38 +74,43 @@ def subcircuit_ports(netlist, cell):
     raise SimulationError("%s holds no subcircuit %s" % (netlist, cell))
 
 
-def _device_nets(words):
-    """The nets of one device line: before the model or subcircuit name of an X or M line, the two
-    terminals of a two-terminal element."""
-    kind = words[0][:1].upper()
-    terminals = [w for w in words[1:] if "=" not in w]
-    if kind in "XM":
-        return terminals[:-1]
-    if kind in "RCLDVI":
-        return terminals[:2]
-    raise SimulationError("device line %s is of no kind that the stored state reads" % words[0])
-
-
-def subcircuit_nets(netlist, cell):
-    """Every net name inside a subcircuit: its ports and the nets of its device lines."""
-    text = re.sub(r"\n\+", " ", Path(netlist).read_text())
-    nets, inside = set(), False
+def subcircuit_elements(netlist, cell):
+    """name -> (nodes, parameters) of every element of a cell's subcircuit; an X or M line's last
+    node is its model or subcircuit name."""
+    path = Path(netlist)
+    if not path.is_file():
+        raise SimulationError("netlist %s is missing" % path)
+    text = re.sub(r"\n\+", " ", path.read_text(errors="replace"))
+    elements, inside, found = {}, False, False
     for line in text.splitlines():
         words = line.split()
         if not words or words[0].startswith("*"):
             continue
         if words[0].lower() == ".subckt":
             inside = len(words) >= 2 and words[1] == cell
-            if inside:
-                nets.update(w for w in words[2:] if "=" not in w)
-            continue
-        if words[0].lower() == ".ends":
+            found |= inside
+        elif words[0].lower() == ".ends":
             inside = False
-            continue
-        if inside:
-            nets.update(_device_nets(words))
-    if not nets:
-        raise SimulationError("%s holds no subcircuit %s" % (netlist, cell))
+        elif inside and not words[0].startswith("."):
+            nodes = [w for w in words[1:] if "=" not in w]
+            params = dict(w.split("=", 1) for w in words[1:] if "=" in w)
+            elements[words[0]] = (nodes, params)
+    if not found:
+        raise SimulationError("%s holds no subcircuit %s" % (path, cell))
+    return elements
+
+
+def subcircuit_nets(netlist, cell):
+    """Every net name inside a subcircuit: its ports and the terminals of its elements."""
+    nets = set(subcircuit_ports(netlist, cell))
+    for name, (nodes, _) in subcircuit_elements(netlist, cell).items():
+        kind = name[:1].upper()
+        if kind in "XM":
+            nets.update(nodes[:-1])
+        elif kind in "RCLDVI":
+            nets.update(nodes[:2])
+        else:
+            raise SimulationError("element %s is of no kind that the stored state reads" % name)
     return nets
 
 
