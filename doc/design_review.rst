@@ -279,7 +279,7 @@ Faults found in the built library after the reviews, one row each.
      - Constraints and widths are also found from the operating point.
        tests/test_cntbit_history.py.
    * - 3
-     - hlo_tff.v reset the state during sleep and held Q at 0 under RST with
-       the clock running; the extracted cell did neither.
-     - The model gives an unknown state there; a wider reset device cost the
+     - hlo_tff.v reset the state in sleep and, under RST, gave 0 from each
+       CK fall, before the extracted cell at 1 GHz.
+     - Unknown until CK holds a level 2 ns; a wider reset device cost the
        toggle ratio. tests/test_hlo_reset.py.

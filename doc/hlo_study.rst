@@ -30,23 +30,30 @@ stage (XO1, XO2) with its own tail, so the output meets the level standard in
 both clock phases and the outside load stays out of the toggle loop.
 
 SLEEP turns the pass switch from VBN off and pulls every tail gate to VSS, so
-both outputs rise to VDD. RST (active high, while awake) pulls the holding
-latch to state 0 through a 2 um device beside each latching pair, matched by a
-dummy with its gate on VSS on the other side. In the CK-high phase it resets the
-master and the slave copies it, and in the CK-low phase it resets the slave.
-So with the clock stopped Q is 0 in either phase, and the first rising CK after
-RST falls gives Q = 1. RST holds Q at 0 with the clock stopped only. While the
-clock runs, the master reads the slave's inverse, 1, in the CK-low phase, and
-after each rising CK the slave reads that 1 before the 2 um device overturns
-the master's 9 um latching pair. Q - Q_N then peaks at up to +236 mV at typ and
-+181 mV at slow at 1 GHz, and at 0.1 GHz it is back below -150 mV 847 ps (typ)
-and 947 ps (slow) after the rising CK. A cell clocked by Q that is not held in
-the same reset counts these pulses. The tails are off in sleep, so RST does
-nothing there: after a sleep with a 2 ns RST pulse inside it the cell woke with
-Q - Q_N at +367 mV (typ) and +335 mV (slow). The figures come from the
-extracted cell in the conditions of tests/test_hlo_reset.py (2026-12-24). The
-Verilog model gives an unknown state after a sleep unless RST is high at the
-wake, and after a rising CK under RST until CK falls or has stayed high 2 ns.
+both outputs rise to VDD. RST (active high, while awake) pulls the holding latch
+to state 0 through a 2 um device beside each latching pair, matched by a dummy
+with its gate on VSS on the other side. In the CK-high phase it resets the
+master and the slave copies it, and in the CK-low phase it resets the slave. So
+with the clock stopped Q is 0 in either phase, and the first rising CK after RST
+falls gives Q = 1. RST holds Q at 0 with the clock stopped only. While the clock
+runs, the master reads the slave's inverse, 1, in the CK-low phase, and after
+each rising CK the slave reads that 1 before the 2 um device overturns the
+master's 9 um latching pair. At 0.1 GHz Q - Q_N is back below -150 mV 847 ps
+(typ) and 947 ps (slow) after the rising CK. At 1 GHz CK falls before that, so
+the slave latches a state near balance and the reset must finish from there: Q -
+Q_N rises above -150 mV in every CK-low phase under RST except the first after
+RST rose in a CK-low phase, to at most +237 mV (typ) and +181 mV (slow). A cell
+clocked by Q that is not held in the same reset counts these pulses. RST
+released 50 ps after such a fall leaves the cell counting from the other state
+at both corners, and so does a release 150 ps after the fall at slow. With CK
+held at either level, Q - Q_N is at or below -321 mV 2 ns after the last CK
+edge. The tails are off in sleep, so RST does nothing there: after a sleep with
+a 2 ns RST pulse inside it the cell woke with Q - Q_N at +367 mV (typ) and +335
+mV (slow). The figures come from the extracted cell in the conditions of
+tests/test_hlo_reset.py, run on 2026-12-24 and, for the CK-low phases, the
+releases and the held clock, on 2026-12-25. The Verilog model gives an unknown
+state after a sleep unless RST is high at the wake, and under RST it gives state
+0 only where CK has stayed at one known level for 2 ns.
 
 With CK and CK_N equal, as a sleeping driver leaves them, an awake hlo_tff
 oscillates on its own and loses its state, so a cell sleeps and wakes together

@@ -1,8 +1,9 @@
 // hlo_tff: a CML T flip-flop. Q toggles on each rising CK; RST (active high, while awake) gives state 0.
 // SLEEP cuts every tail current, so Q and Q_N both rise to VDD and the state is lost. RST does
 // nothing in sleep, so after a wake the state is unknown unless RST is high at the wake.
-// With RST high, a rising CK lets the slave read the master's 1 before the reset device
-// overturns it, so the state is unknown until CK falls or has stayed high for 2 ns.
+// Each CK edge leaves a latch near balance, and the 2 um reset device takes up to 0.9 ns to
+// overturn the latching pair, longer than a phase of a fast clock. So under RST the state is 0
+// where CK has stayed at one known level for 2 ns, and unknown otherwise.
 // CK_N is CK's complement and Q_N is Q's while awake; the model follows CK alone.
 `timescale 1ns/1ps
 module hlo_tff (CK, CK_N, Q, Q_N, SLEEP, RST, VBN);
@@ -14,16 +15,17 @@ module hlo_tff (CK, CK_N, Q, Q_N, SLEEP, RST, VBN);
 
   // CK's level 1 ps before, which each edge is judged from
   wire #0.001 ck_before = CK;
-  // rises once CK has stayed high for 2 ns (an inertial delay drops shorter high phases)
-  wire #2 ck_settled = CK;
+  // CK's changes so far, and the same count once CK has not changed for 2 ns (an inertial delay
+  // drops the shorter gaps)
+  reg [31:0] ck_changes = 0;
+  always @(CK) ck_changes = ck_changes + 1;
+  wire [31:0] #2 ck_changes_held = ck_changes;
 
-  always @(posedge CK or negedge CK or posedge ck_settled or posedge RST or posedge SLEEP or negedge SLEEP)
+  always @(posedge CK or negedge CK or ck_changes_held or posedge RST or posedge SLEEP or negedge SLEEP)
     if (SLEEP !== 1'b0) state <= 1'bx;
-    else if (RST === 1'b1) begin
-      // a rise, or an edge from or to unknown: the reset may not have won yet
-      if (CK !== 1'b0 && ck_before !== CK) state <= 1'bx;
-      else state <= 1'b0;
-    end
+    // CK quiet for 2 ns at a known level, read here and not through a wire, which may lag
+    else if (RST === 1'b1)
+      state <= (ck_changes_held === ck_changes && ck_before === CK && (CK === 1'b0 || CK === 1'b1)) ? 1'b0 : 1'bx;
     // A CK edge from or to unknown may or may not have toggled the state.
     else if (ck_before === 1'b0 && CK === 1'b1) state <= !state;
     else if (ck_before !== 1'b1 && CK !== 1'b0 && ck_before !== CK) state <= 1'bx;
