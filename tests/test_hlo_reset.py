@@ -130,11 +130,6 @@ def model_at(changes, time):
     return value
 
 
-def changes_within(changes, start, end):
-    """Whether the model's Q changes strictly between start and end (ps)."""
-    return any(start < when < end for when, _ in changes)
-
-
 def deck(corner, events, stop, wave, second_in_reset=True):
     """The extracted cell, its CK and CK_N each behind an rppd of its load's size (a CML driver's
     Thevenin model), its Q and Q_N clocking a second hlo_tff (its RST shared, or on VSS), and the
@@ -253,7 +248,6 @@ def test_the_extracted_cell_does_what_the_model_says_under_reset(tmp_path, corne
     assert judge(changes, wave, events, reads, stop) == []
 
 
-
 @pytest.mark.slow
 @pytest.mark.parametrize("name, first_error", [("reset_in_low_phases", "CK low at 7500 ps"),
                                                ("release_50ps_after_a_fall", "rise 1 after the release")])
@@ -270,6 +264,7 @@ def test_the_model_that_gives_0_from_each_fall_under_reset_disagrees_with_the_ce
     wave = cell_wave(tmp_path, CORNERS[0], events, stop, second_in_reset)
     errors = judge(changes, wave, events, reads, stop)
     assert any(error.startswith(first_error) for error in errors), errors
+
 
 # the judge on made-up waves
 
